@@ -1,0 +1,130 @@
+* Rutile adc bench: cold start, calibration and eight conversions
+
+.include ../circuits/sampler.sp
+.include ../circuits/cdac.sp
+.include ../circuits/calswitch.sp
+.include ../circuits/preamp.sp
+.include ../circuits/trimdac.sp
+.include ../circuits/strongarm.sp
+.include ../circuits/srlatch.sp
+.include ../circuits/bias.sp
+.include ../circuits/clkbuf.sp
+.include ../circuits/comparator.sp
+.include ../circuits/rutile.sp
+.include sar_cosim.sp
+
+.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
+
+* SUPPLY RAMP AND REFERENCES
+vsupply vdd 0 pwl(0 0 200n {vdd})
+vrefp_source refp_source 0 {vrefp}
+rrefp refp_source vrefp 50
+vrefn_source refn_source 0 {vrefn}
+rrefn refn_source vrefn 50
+vcm_source cm_source 0 {vcm}
+rcm cm_source vcm 50
+ibias_source 0 ibias {ibias}
+
+* CLOCK AND RESET
+* The trim bias line takes about 5 us to settle after the supply ramp, so reset is
+* held for 6.3 us. It is released 2 ns after a rising CLK edge, synchronous to the clock.
+vclock clock_source 0 pulse(0 {vdd} 6.25u 100p 100p 4.9n 10n)
+rclock clock_source clk 1k
+vreset rst_n 0 pwl(0 0 6.302u 0 6.3021u {vdd})
+
+* INPUTS
+* Each level is applied 10 ns after the previous sampling instant, so it has
+* about 110 ns to settle through 1 kOhm before it is sampled
+.param tchange=6.865u tconv=120n tedge=2n
+.param vin1=0.0371 vin2=-0.0529 vin3=0.912 vin4=-0.893
+.param vin5=0.4517 vin6=-0.2873 vin7=0.6631 vin8=-0.6122
+vdiff diff 0 pwl(0 {vin1}
++ {tchange+0*tconv} {vin1} {tchange+0*tconv+tedge} {vin2}
++ {tchange+1*tconv} {vin2} {tchange+1*tconv+tedge} {vin3}
++ {tchange+2*tconv} {vin3} {tchange+2*tconv+tedge} {vin4}
++ {tchange+3*tconv} {vin4} {tchange+3*tconv+tedge} {vin5}
++ {tchange+4*tconv} {vin5} {tchange+4*tconv+tedge} {vin6}
++ {tchange+5*tconv} {vin6} {tchange+5*tconv+tedge} {vin7}
++ {tchange+6*tconv} {vin7} {tchange+6*tconv+tedge} {vin8})
+einp inp_source 0 vol = 'vcm + v(diff)/2'
+einn inn_source 0 vol = 'vcm - v(diff)/2'
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* CHANNEL
+xadc vdd 0 inp inn vrefp vrefn vcm ibias clk clkl comp sample cal latch_en
++ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 t5 t4 t3 t2 t1 t0 rutile
+xsar clkl rst_n comp sample cal latch_en up8 up7 up6 up5 up4 up3 up2 up1 up0
++ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 t5 t4 t3 t2 t1 t0
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid done vdd 0 sar_cosim
+
+.tran 0.1n 7.85u
+
+.control
+set num_threads=1
+save vdd diff dvalid done sample d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 t5 t4 t3 t2 t1 t0
+run
+
+* CALIBRATION
+meas tran supply find v(vdd) at=7.84u
+let half = supply/2
+let trelease = 6.302u
+meas tran tdone when v(done)=$&half rise=1
+let done_clocks = ceil((tdone - trelease)/10n)
+print done_clocks
+let trim = 32*(v(t5) gt half) + 16*(v(t4) gt half) + 8*(v(t3) gt half) + 4*(v(t2) gt half) + 2*(v(t1) gt half) + (v(t0) gt half)
+meas tran trim_code find trim at=7.84u
+
+* CONVERSIONS
+let code = 512*(v(d9) gt half) + 256*(v(d8) gt half) + 128*(v(d7) gt half) + 64*(v(d6) gt half) + 32*(v(d5) gt half)
+let code = code + 16*(v(d4) gt half) + 8*(v(d3) gt half) + 4*(v(d2) gt half) + 2*(v(d1) gt half) + (v(d0) gt half)
+meas tran tsample1 when v(sample)=$&half fall=1 td=$&tdone
+meas tran tvalid1 when v(dvalid)=$&half rise=1 td=$&tdone
+let tread = tvalid1 + 3n
+meas tran vin_1 find v(diff) at=$&tsample1
+meas tran code_1 find code at=$&tread
+
+meas tran tsample2 when v(sample)=$&half fall=2 td=$&tdone
+meas tran tvalid2 when v(dvalid)=$&half rise=2 td=$&tdone
+let tread = tvalid2 + 3n
+meas tran vin_2 find v(diff) at=$&tsample2
+meas tran code_2 find code at=$&tread
+
+meas tran tsample3 when v(sample)=$&half fall=3 td=$&tdone
+meas tran tvalid3 when v(dvalid)=$&half rise=3 td=$&tdone
+let tread = tvalid3 + 3n
+meas tran vin_3 find v(diff) at=$&tsample3
+meas tran code_3 find code at=$&tread
+
+meas tran tsample4 when v(sample)=$&half fall=4 td=$&tdone
+meas tran tvalid4 when v(dvalid)=$&half rise=4 td=$&tdone
+let tread = tvalid4 + 3n
+meas tran vin_4 find v(diff) at=$&tsample4
+meas tran code_4 find code at=$&tread
+
+meas tran tsample5 when v(sample)=$&half fall=5 td=$&tdone
+meas tran tvalid5 when v(dvalid)=$&half rise=5 td=$&tdone
+let tread = tvalid5 + 3n
+meas tran vin_5 find v(diff) at=$&tsample5
+meas tran code_5 find code at=$&tread
+
+meas tran tsample6 when v(sample)=$&half fall=6 td=$&tdone
+meas tran tvalid6 when v(dvalid)=$&half rise=6 td=$&tdone
+let tread = tvalid6 + 3n
+meas tran vin_6 find v(diff) at=$&tsample6
+meas tran code_6 find code at=$&tread
+
+meas tran tsample7 when v(sample)=$&half fall=7 td=$&tdone
+meas tran tvalid7 when v(dvalid)=$&half rise=7 td=$&tdone
+let tread = tvalid7 + 3n
+meas tran vin_7 find v(diff) at=$&tsample7
+meas tran code_7 find code at=$&tread
+
+meas tran tsample8 when v(sample)=$&half fall=8 td=$&tdone
+meas tran tvalid8 when v(dvalid)=$&half rise=8 td=$&tdone
+let tread = tvalid8 + 3n
+meas tran vin_8 find v(diff) at=$&tsample8
+meas tran code_8 find code at=$&tread
+.endc
+
+.end

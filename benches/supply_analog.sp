@@ -1,0 +1,75 @@
+* Rutile supply bench, first run: the channel with the SAR logic in d_cosim
+
+.include ../circuits/sampler.sp
+.include ../circuits/cdac.sp
+.include ../circuits/calswitch.sp
+.include ../circuits/preamp.sp
+.include ../circuits/trimdac.sp
+.include ../circuits/strongarm.sp
+.include ../circuits/srlatch.sp
+.include ../circuits/bias.sp
+.include ../circuits/clkbuf.sp
+.include ../circuits/comparator.sp
+.include ../circuits/rutile.sp
+.include sar_cosim.sp
+
+.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
+
+* SUPPLY AND REFERENCES
+vsupply vdd 0 {vdd}
+vrefp_source refp_source 0 {vrefp}
+rrefp refp_source vrefp 50
+vrefn_source refn_source 0 {vrefn}
+rrefn refn_source vrefn 50
+vcm_source cm_source 0 {vcm}
+rcm cm_source vcm 50
+ibias_source 0 ibias {ibias}
+
+* CLOCK AND RESET
+vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
+rclock clock_source clk 1k
+vreset rst_n 0 pwl(0 0 22n 0 22.1n {vdd})
+
+* LOGIC INPUT LOAD
+* The kit cells' clock pins (36 of them, 62 fF from the Liberty) and the COMP
+* pin, which the d_cosim bridges do not present
+cclkl_pins clkl 0 62f
+ccomp_pins comp 0 5f
+
+* INPUT
+* A -1 dBFS sine at 4.1 MHz, so the DAC switches as in use
+vdiff diff 0 sin(0 0.891 4.1e6)
+einp inp_source 0 vol = 'vcm + v(diff)/2'
+einn inn_source 0 vol = 'vcm - v(diff)/2'
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* CHANNEL
+xadc vdd 0 inp inn vrefp vrefn vcm ibias clk clkl comp sample cal latch_en
++ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 t5 t4 t3 t2 t1 t0 rutile
+xsar clkl rst_n comp sample cal latch_en up8 up7 up6 up5 up4 up3 up2 up1 up0
++ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 t5 t4 t3 t2 t1 t0
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid done vdd 0 sar_cosim
+
+.tran 0.1n 0.93u
+
+.control
+set num_threads=1
+save vdd clkl comp done dvalid i(vsupply)
+run
+
+* Two whole conversions, from one DVALID rising edge to the third
+meas tran supply find v(vdd) at=0.92u
+let half = supply/2
+meas tran tdone when v(done)=$&half rise=1
+meas tran tfrom when v(dvalid)=$&half rise=1 td=$&tdone
+meas tran tto when v(dvalid)=$&half rise=3 td=$&tdone
+meas tran iavg avg i(vsupply) from=$&tfrom to=$&tto
+let idd_analog_ua = -iavg*1e6
+print idd_analog_ua
+
+* Clock and decisions for the logic run
+wrdata replay.txt v(clkl) v(comp)
+.endc
+
+.end

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding below was worked as a concrete case. The last column names the
+bench or run that covers it; a row of signoff/rutile.toml is named by its bench and figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Switches that pass 0.9 V are nearly off at ss_cold (a 10 um nfet_01v8 is 193 kOhm there), and a
+       plain lvt transmission gate of 40 um and 100 um swings from 25 to 229 Ohm over the input range,
+       about -52 dBc of HD3 at 4.1 MHz.
+     - blocks
+     - lvt devices on every mid-rail switch, sized at ss_cold. The sampler's NMOS gate is bootstrapped,
+       Ron at most 250 Ohm, varying by at most 60 Ohm. Calibration switch at most 2 kOhm.
+     - sampler bench (sampler.ron_max_ohm, sampler.ron_spread_ohm, every corner); tracking bench
+       (tracking.hd3_dbc); adc bench at ss_cold
+   * - R2
+     - One scaled MIM a bit breaks the binary weights: 256 units drawn as one device are 812 fF, not 1003 fF,
+       so the MSB falls 4 LSB short.
+     - blocks
+     - Every bit is built of repeated 3.9 fF unit instances as a binary hierarchy, with no m=.
+     - circuits/cdac.sp by construction; adc bench (codes near mid-scale)
+   * - R3
+     - A preamplifier pair sized for 1.5 mV offset loads each top plate with 120 to 200 fF of gate that
+       collapses when the pair saturates, so the code gain reaches 1.10 and about 3.6 LSB of charge lands
+       on a plate.
+     - blocks
+     - At most 80 fF a top plate besides the DAC, a pair of 2 to 4 um2, the trim absorbs the larger offset.
+       The adc row's gain guard is 0.85 to 1.15.
+     - adc bench, two inputs within 40 codes of mid-scale (scripts/codefit.py holds the gain to the guard)
+   * - R4
+     - Near full scale the preamplifier outputs are saturated at the hold instant and return to balance
+       by the last decision, moving 1.4 to 3.1 mV onto the held plates through the gate-drain capacitance.
+     - blocks
+     - A switch shorts the preamplifier outputs while SAMPLE is high.
+     - adc bench inputs beyond 0.85 of full scale; kickback bench near full scale
+   * - R5
+     - A binary trim search truncates, and the trim step grows when hot, so the residual reaches 2.1 to
+       2.9 mV at ff_hot.
+     - blocks
+     - A half-step unit sinks from one output while CAL is high, so the search rounds. Range at least
+       44 mV at ss_cold, unit mismatch at most 1.5%.
+     - offset bench, every corner, six samples; make mc over 30 seeds
+   * - R6
+     - The half clock after the falling edge was budgeted as parallel stages. Flip-flop clock-to-output
+       (0.6 to 0.77 ns at ss_cold), the driver, and two poles in series leave 1.1 LSB.
+     - blocks
+     - Chain budget from the falling edge: 0.9 ns of logic and driver, then two poles of at most 0.4 ns.
+       The d_cosim output bridges carry the corner's clock-to-output (tclkq).
+     - adc bench at ss_cold; decision bench after a full-scale decision (decision.tdec_after_fs_ns)
+   * - R7
+     - The SNDR sheet did not add up, and the model omitted sampling distortion, top-plate charge and
+       settling.
+     - loses margin, false pass
+     - Corrected sheet (0.86 mV rms against 0.63 V rms). The model takes the sampled error and the
+       settling error from block runs.
+     - model (not built yet, listed in signoff/pending)
+   * - R8
+     - A reset in the middle of a conversion leaves up to 1 V between the top plates, which spoils the
+       first trim votes.
+     - blocks
+     - Four settling clocks after CAL rises, calibration switch at most 2 kOhm at ss_cold.
+     - offset bench, which starts with 1 V between the top plates
+   * - R9
+     - The supply bench with kit-cell logic cannot run in 10 minutes.
+     - loses margin on CI time
+     - Budget 15 minutes, or two transistor runs whose currents add.
+     - supply bench run time, recorded in the README
+   * - R10
+     - Noise at ff_hot is near the first budget (0.30 mV rms from the preamplifier alone).
+     - loses margin
+     - Noise budget 0.4 mV rms at ff_hot.
+     - noise bench, every corner
+
+A second reading of the plan raised three more cases, which held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The I and Q channels share CLK and an asynchronous RST_N, each with its own two-flop synchroniser.
+       A release close to the capturing edge lets one channel start a clock later, and both then free-run
+       10 ns apart, about 15 degrees of quadrature error at 4.1 MHz.
+     - system
+     - RST_N must be released synchronously to CLK, on its rising edge (mid-way between two CLKL rising
+       edges), at the same time at both channels. That gives 5 ns of setup and hold against the
+       flip-flop's recovery (1.49 ns) and removal at ss_cold.
+     - tests/logic/tb_two_channels.sv (make logic-test): two controllers on one clock and one reset,
+       equal SAMPLE, CAL, LATCH_EN, DONE and DVALID edges over four releases. RTL cannot show
+       metastability, so the timing rule stands in the README's port table.
+   * - R12
+     - The SNDR row's model took the sampled error against input level only. Sampler HD3 comes from
+       Ron(V) x C x dV/dt and almost vanishes at a constant input, so a sampler at -52 dBc would leave
+       the model near 58 dB while the converter sits near 51 dB.
+     - false pass
+     - The transistor sampler is characterised with a -1 dBFS sine near 4.1 MHz through 1 kOhm at every
+       corner, against -63 dBc. The model must take the sampler's error against both level and slope, and
+       its HD3 is to be checked against that transient.
+     - tracking bench (tracking.hd3_dbc, every corner); the model's part is listed in signoff/pending
+   * - R13
+     - With the DAC registers' clocks gated bit by bit, the gate adds to the flip-flop in the path from
+       the falling edge to the switches (0.26 ns at ss_cold), so the 0.9 ns bound cannot hold and runs
+       with tclkq alone would hide it.
+     - blocks
+     - The d_cosim output bridges carry tclkq plus the gate's delay from the kit Liberty (0.4 tclkq for
+       the DAC gates, 0.8 tclkq for the wider trim and data gates). The chain at ss_cold is about 1.2 ns,
+       which leaves 3.8 ns for a DAC step measured at 0.20 ns and the preamplifier's 0.40 ns.
+     - adc bench at ss_cold; the flow's own bound is listed with the flow in signoff/pending

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Supply bench in two transistor runs whose VDD currents add.
+
+The first run is the channel with the logic in d_cosim. The second is the logic
+as kit cells, driven by the first run's CLKL and COMP as PWL sources.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ANALOG_DECK = Path("benches/supply_analog.sp")
+LOGIC_DECK = Path("benches/supply_logic.sp")
+EDGE_S = 50e-12
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def flatten(deck, root, leaf_files):
+    """The deck's text with its own includes read in, less the leaf cells that the sign-off netlist holds."""
+    lines = []
+    for line in deck.read_text().splitlines():
+        match = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
+        if not match:
+            lines.append(line)
+            continue
+        path = (deck.parent / match[1]).resolve()
+        if path in leaf_files:
+            continue
+        if path.suffix == ".sp" and "build" not in path.parts:
+            lines.append(flatten(path, root, leaf_files))
+        else:
+            lines.append(f'.include "{path}"')
+    text = "\n".join(line for line in lines if not re.match(r"(?i)^\.end\s*$", line))
+    return text.replace("$ROOT", str(root))
+
+
+def wrapper(title, header, body, extra=""):
+    """Models first, then the circuit, then the corner's parameters again, since the last .param wins."""
+    params = "\n".join(line for line in header.read_text().splitlines() if line.lower().startswith(".param"))
+    return f"* {title}\n.include \"{header}\"\n{extra}\n{body}\n{params}\n.end\n"
+
+
+def run(deck, folder, figure):
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+        raise BenchError(f"ngspice failed on {deck}; see {log}")
+    values = re.findall(rf"(?m)^\s*{figure}\s*=\s*({NUMBER})\s*$", text)
+    if not values:
+        raise BenchError(f"{deck} printed no {figure}; see {log}")
+    return float(values[-1])
+
+
+def edges(times, values, threshold):
+    """Crossings of the threshold, as (time, new level 0 or 1), linearly interpolated."""
+    if len(times) < 2 or len(times) != len(values):
+        raise BenchError("a replayed waveform needs at least two points")
+    found, high = [], values[0] > threshold
+    for index in range(1, len(times)):
+        now = values[index] > threshold
+        if now != high:
+            before, after = values[index - 1], values[index]
+            share = (threshold - before) / (after - before)
+            found.append((times[index - 1] + share * (times[index] - times[index - 1]), int(now)))
+            high = now
+    return int(values[0] > threshold), found
+
+
+def pwl(name, node, start, crossings, vdd):
+    points = [f"0 {start * vdd:g}"]
+    level = start
+    for time, new in crossings:
+        points.append(f"{time - EDGE_S / 2:.6e} {level * vdd:g}")
+        points.append(f"{time + EDGE_S / 2:.6e} {new * vdd:g}")
+        level = new
+    body = "\n+ ".join(points)
+    return f"{name} {node} 0 pwl(\n+ {body})"
+
+
+def read_wrdata(path, count):
+    """Columns of ngspice wrdata: the scale and a value for each vector."""
+    columns = [[] for _ in range(count + 1)]
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise BenchError(f"no replay data: {problem}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise BenchError(f"{path}: a line of {len(words)} columns, not {2 * count}")
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}: unreadable line '{line.strip()}'") from None
+        columns[0].append(numbers[0])
+        for index in range(count):
+            columns[index + 1].append(numbers[2 * index + 1])
+    if len(columns[0]) < 2:
+        raise BenchError(f"{path}: no data")
+    return columns
+
+
+def replay(path, vdd):
+    times, clock, comp = read_wrdata(path, 2)
+    sources = []
+    for name, node, values in (("vclkl", "clkl", clock), ("vcomp", "comp", comp)):
+        start, crossings = edges(times, values, vdd / 2)
+        sources.append(pwl(name, node, start, crossings, vdd))
+    return "\n".join(sources) + "\n"
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        print(f"supply: needs the sign-off environment ({problem})", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    leaves = {(root / "circuits" / f"{cell}.sp").resolve() for cell in
+              re.findall(r"(?m)^\.subckt\s+(\S+)", netlist.read_text())}
+    try:
+        analog = folder / "supply_analog.sp"
+        body = flatten(ANALOG_DECK.resolve(), root, leaves)
+        analog.write_text(wrapper("supply, channel with d_cosim logic", header, body, f'.include "{netlist}"'))
+        analog_ua = run(analog, folder, "idd_analog_ua")
+
+        sources = folder / "replay.sp"
+        sources.write_text(replay(folder / "replay.txt", vdd))
+        logic = folder / "supply_logic.sp"
+        body = flatten(LOGIC_DECK.resolve(), root, leaves)
+        logic.write_text(wrapper("supply, logic as kit cells", header, body, f'.include "{sources}"'))
+        logic_ua = run(logic, folder, "idd_logic_ua")
+    except BenchError as problem:
+        print(f"supply: {problem}", file=sys.stderr)
+        return 1
+    print(f"idd_analog_ua = {analog_ua:.2f}")
+    print(f"idd_logic_ua = {logic_ua:.2f}")
+    print(f"idd_ua = {analog_ua + logic_ua:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

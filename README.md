@@ -59,6 +59,26 @@ The comparator noise is an estimate from .noise of the preamplifier with its lat
 latch at its input, referred to the comparator input, because ngspice has no periodic noise analysis
 and its devices are silent in transient.
 
+## CPU time
+
+Each ngspice run is single-threaded. The times below are wall-clock times of single runs inside one
+`signoff run` of CI on an 8-core machine, with up to eight runs side by side, so a run alone is somewhat
+faster. The whole `make test` took 24.5 minutes there.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| adc | 7.1 min | 7.2 min | 7.8 min |
+| offset, each sample | 3.4 min | 3.3 min | 4.0 min |
+| decision | 1.1 min (run alone) | 1.1 min | |
+| noise | 1 s | 1 s | 1 s |
+| kickback | 2.4 min | 2.4 min | 2.4 min |
+| sampler | 4 s | 5 s | 3 s |
+| tracking | 3.6 min | 3.6 min | 3.6 min |
+| supply, channel run then kit-cell logic run | 1.7 + 9.2 min | 11.3 min in all (run alone, outside CI) | |
+
+The adc bench spends about 2.5 minutes of its time in the 6 us before reset release. The supply bench
+runs at tt only in CI, since its row is held at tt, and gave 129.7 uA at ss_cold when run alone.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine's tool set, besides ngspice, Verilator,

@@ -141,7 +141,7 @@ logic, either `sar_cosim` (benches/sar_cosim.sp, rtl/rutile_sar.sv through d_cos
 |---|---|
 | circuits/ | one subcircuit a file; comparator.sp and rutile.sp are the levels above the leaf blocks |
 | rtl/ | rutile_sar.sv |
-| benches/ | one ngspice deck a bench, the d_cosim wrapper and its subcircuit |
+| benches/ | one ngspice deck a bench, the channel that the whole-converter benches share (channel.sp), the d_cosim wrapper and its subcircuit |
 | scripts/ | measurements (code fit, spectrum, supply runs, Monte Carlo table) and the netlist converter |
 | tests/ | the measurement scripts' tests, the logic's Icarus benches and the planted faults |
 | flow/ | the Yosys script for the kit-cell netlist |

@@ -13,15 +13,12 @@ TEMP_ff := 85
 VDD_tt := 1.8
 VDD_ss := 1.62
 VDD_ff := 1.98
-TCLKQ_tt := 0.35n
-TCLKQ_ss := 0.75n
-TCLKQ_ff := 0.25n
 TEMP ?= $(TEMP_$(CORNER))
 VDD ?= $(VDD_$(CORNER))
-TCLKQ ?= $(TCLKQ_$(CORNER))
 SEEDS ?= 30
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all build sim mc unit test clean
 
@@ -30,9 +27,40 @@ all: build
 build: cosim gates
 
 # HAND RUNS
-# A hand run copies the benches beside a header of its own and gives d_cosim
-# the project's path, which signoff otherwise fills in for $ROOT.
-RUN_SIM := build/sim/$(CORNER)_$(TEMP)
+# make sim runs the adc bench through signoff's netlist of the lock corner that
+# CORNER names, with its passives, so the mismatch draw and the codes are CI's.
+LOCK_CORNER_tt := tt
+LOCK_CORNER_ss := ss_cold
+LOCK_CORNER_ff := ff_hot
+LOCK_ABOUT_tt := tt, 1.8 V, 27 C, res and cap typical
+LOCK_ABOUT_ss := ss, 1.62 V, -40 C, res and cap high
+LOCK_ABOUT_ff := ff, 1.98 V, 85 C, res and cap low
+SIM_AT := $(if $(filter-out $(TEMP_$(CORNER)),$(TEMP)),--at temp=$(TEMP)) \
+  $(if $(filter-out $(VDD_$(CORNER)),$(VDD)),--at vdd=$(VDD))
+SIM_RUNS := build/signoff/rutile.sim.adc/spec/adc
+
+.PHONY: sim-conditions
+
+sim-conditions:
+	@case "$(CORNER)" in tt|ss|ff) ;; \
+	  *) echo "make sim: CORNER=$(CORNER) is unknown; allowed: tt, ss, ff" >&2; exit 2 ;; esac
+	@awk -v t="$(TEMP)" 'BEGIN { exit !(t ~ /^-?[0-9]+(\.[0-9]+)?$$/ && t >= -40 && t <= 85) }' \
+	  || { echo "make sim: TEMP=$(TEMP) is not allowed; allowed: -40 to 85 C" >&2; exit 2; }
+	@awk -v v="$(VDD)" 'BEGIN { exit !(v ~ /^[0-9]+(\.[0-9]+)?$$/ && v >= 1.62 && v <= 1.98) }' \
+	  || { echo "make sim: VDD=$(VDD) is not allowed; allowed: 1.62 to 1.98 V" >&2; exit 2; }
+	@test -f $(MODELS) || { echo "make sim: no sky130A kit at $(MODELS); set PDK_ROOT to the folder that holds sky130A" >&2; exit 2; }
+
+sim: sim-conditions cosim
+	@echo "make sim: lock corner $(LOCK_CORNER_$(CORNER)) ($(LOCK_ABOUT_$(CORNER)))$(if $(strip $(SIM_AT)), run at $(TEMP) C and $(VDD) V$(comma) which is no corner of the lock)"
+	signoff sim signoff/rutile.toml adc --corner $(LOCK_CORNER_$(CORNER)) $(SIM_AT) > build/sim.log 2>&1 \
+	  || { tail -20 build/sim.log; exit 1; }
+	@log=$$(ls $(SIM_RUNS)/*/run.log) && grep -E '^(trim_code|done_clocks|tdone|vin_[0-9]|code_[0-9])' $$log \
+	  && $(PYTHON) scripts/codefit.py $$log
+
+# make mc runs its own header, so its draws are not those of the CI samples.
+# A row is printed as each seed finishes, and the whole table at the end.
+comma := ,
+RUN_MC := build/mc
 
 define bench_copy
 	rm -rf $(1) && mkdir -p $(1)/benches
@@ -41,35 +69,24 @@ define bench_copy
 	for deck in benches/*.sp; do sed 's|$$ROOT|$(CURDIR)|g' $$deck > $(1)/$$deck; done
 endef
 
-define bench_header
-	printf '%s\n' "* $(2) at $(CORNER), $(VDD) V, $(TEMP) C" \
-	  ".lib $(MODELS) $(3)" ".temp $(TEMP)" "$(4)" \
-	  ".include benches/$(2).sp" \
-	  ".param vdd=$(VDD) tclkq=$(TCLKQ)" ".end" > $(1)/$(2)$(5).sp
-endef
-
-sim: cosim
-	$(call bench_copy,$(RUN_SIM))
-	$(call bench_header,$(RUN_SIM),adc,$(CORNER),,)
-	cd $(RUN_SIM) && ngspice -b adc.sp > adc.log 2>&1 || { tail -20 $(RUN_SIM)/adc.log; exit 1; }
-	@grep -E '^(trim_code|done_clocks|tdone|vin_[0-9]|code_[0-9])' $(RUN_SIM)/adc.log
-	@$(PYTHON) scripts/codefit.py $(RUN_SIM)/adc.log
-
-RUN_MC := build/mc
-
 mc: cosim
 	$(call bench_copy,$(RUN_MC))
 	for seed in $$(seq 1 $(SEEDS)); do \
-	  $(call bench_header,$(RUN_MC),offset,tt_mm,.option seed=$$seed,_$$seed); done
-	cd $(RUN_MC) && seq 1 $(SEEDS) | xargs -P $(JOBS) -I{} sh -c 'ngspice -b offset_{}.sp > offset_{}.log 2>&1'
+	  printf '%s\n' "* offset at tt, seed $$seed" ".lib $(MODELS) tt_mm" ".temp 27" ".option seed=$$seed" \
+	    ".include benches/offset.sp" ".param vdd=1.8 tclkq=0.35n" ".end" > $(RUN_MC)/offset_$$seed.sp; done
+	@$(PYTHON) scripts/mc_table.py --header
+	@cd $(RUN_MC) && seq 1 $(SEEDS) | xargs -P $(JOBS) -I{} sh -c \
+	  'ngspice -b offset_{}.sp > offset_{}.log 2>&1; $(PYTHON) $(CURDIR)/scripts/mc_table.py . {} --row || echo "{}: no figures, see $(RUN_MC)/offset_{}.log"'
+	@echo
 	$(PYTHON) scripts/mc_table.py $(RUN_MC) $(SEEDS)
 
 # TESTS
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: build unit logic-test
+test: build layout unit logic-test
 	signoff run signoff/rutile.toml
+	signoff run signoff/comparator.toml
 
 clean:
 	rm -rf build

@@ -8,9 +8,10 @@
 .include ../circuits/comparator.sp
 .include ../circuits/bias.sp
 .include ../circuits/clkbuf.sp
+.include ../build/cells/sar_drivers.sp
 
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
-.param tedge=100p
+.param tedge=100p dac_gate_ratio=0.4 tcontrol={tclkq*(1+dac_gate_ratio)}
 
 * SUPPLY, REFERENCES AND BIAS
 vsupply vdd 0 {vdd}
@@ -27,51 +28,52 @@ ibias_source vdd ibias {ibias}
 vclock clock_source 0 pulse(0 {vdd} 10n {tedge} {tedge} {5n-tedge} 10n)
 rclock clock_source clk 1k
 vlatch_en latch_en_source 0 {vdd}
-rlatch_en latch_en_source latch_en 1k
+xlatch_en_drive latch_en_source 0 0 vdd vdd latch_en sky130_fd_sc_hd__buf_1
 
 * TRIM, CAL AND SAMPLE
 * Code 32 with CAL high puts the half-step unit in, which centres the nominal trip
 * point within 0.1 mV of zero. With CAL low the trip point sits half a step away.
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
-rt5 trim_high t5 1k
-rt4 trim_low t4 1k
-rt3 trim_low t3 1k
-rt2 trim_low t2 1k
-rt1 trim_low t1 1k
-rt0 trim_low t0 1k
-rcal trim_high cal 1k
-rsample trim_low sample 1k
+xt5_drive trim_high 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
+xt4_drive trim_low 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
+xt3_drive trim_low 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
+xt2_drive trim_low 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
+xt1_drive trim_low 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
+xt0_drive trim_low 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
+xcal_drive trim_high 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
+xsample_drive trim_low 0 0 vdd vdd sample sky130_fd_sc_hd__buf_1
 
 * DAC CONTROLS
-* Edges come tclkq after the falling clock edge, as from the logic.
+* Edges come after the falling clock edge by the flip-flop and its clock gate, as in
+* the logic, and the kit cells that drive the nets in the channel follow.
 * 2 ns: every bit to full scale negative, decided at 10 ns
 * 15 ns: back to VCM, +1 mV decided at 20 ns after the full-scale decision
 * 25 ns: bit 0 down, about -0.9 mV decided at 30 ns
 * 35 ns: back to VCM, +1 mV decided at 40 ns after a small decision
 * 45 ns: every bit to full scale positive, decided at 50 ns
 * 55 ns: bit 0 down alone, about -0.9 mV decided at 60 ns after the full-scale decision
-vdn_all dn_all 0 pwl(0 0 2n 0 {2n+tedge} {vdd} {15n+tclkq} {vdd} {15n+tclkq+tedge} 0)
-vup_all up_all 0 pwl(0 0 2n 0 {45n+tclkq} 0 {45n+tclkq+tedge} {vdd} {55n+tclkq} {vdd} {55n+tclkq+tedge} 0)
-vdn_lsb dn_lsb 0 pwl(0 0 2n 0 {2n+tedge} {vdd} {15n+tclkq} {vdd} {15n+tclkq+tedge} 0 {25n+tclkq} 0 {25n+tclkq+tedge} {vdd} {35n+tclkq} {vdd} {35n+tclkq+tedge} 0 {55n+tclkq} 0 {55n+tclkq+tedge} {vdd})
-rup8 up_all up8 1k
-rdn8 dn_all dn8 1k
-rup7 up_all up7 1k
-rdn7 dn_all dn7 1k
-rup6 up_all up6 1k
-rdn6 dn_all dn6 1k
-rup5 up_all up5 1k
-rdn5 dn_all dn5 1k
-rup4 up_all up4 1k
-rdn4 dn_all dn4 1k
-rup3 up_all up3 1k
-rdn3 dn_all dn3 1k
-rup2 up_all up2 1k
-rdn2 dn_all dn2 1k
-rup1 up_all up1 1k
-rdn1 dn_all dn1 1k
-rup0 up_all up0 1k
-rdn0 dn_lsb dn0 1k
+vdn_all dn_all 0 pwl(0 0 2n 0 {2n+tedge} {vdd} {15n+tcontrol} {vdd} {15n+tcontrol+tedge} 0)
+vup_all up_all 0 pwl(0 0 2n 0 {45n+tcontrol} 0 {45n+tcontrol+tedge} {vdd} {55n+tcontrol} {vdd} {55n+tcontrol+tedge} 0)
+vdn_lsb dn_lsb 0 pwl(0 0 2n 0 {2n+tedge} {vdd} {15n+tcontrol} {vdd} {15n+tcontrol+tedge} 0 {25n+tcontrol} 0 {25n+tcontrol+tedge} {vdd} {35n+tcontrol} {vdd} {35n+tcontrol+tedge} 0 {55n+tcontrol} 0 {55n+tcontrol+tedge} {vdd})
+xup8_drive up_all 0 0 vdd vdd up8 sky130_fd_sc_hd__buf_4
+xdn8_drive dn_all 0 0 vdd vdd dn8 sky130_fd_sc_hd__buf_4
+xup7_drive up_all 0 0 vdd vdd up7 sky130_fd_sc_hd__buf_2
+xdn7_drive dn_all 0 0 vdd vdd dn7 sky130_fd_sc_hd__buf_2
+xup6_drive up_all 0 0 vdd vdd up6 sky130_fd_sc_hd__buf_1
+xdn6_drive dn_all 0 0 vdd vdd dn6 sky130_fd_sc_hd__buf_1
+xup5_drive up_all 0 0 vdd vdd up5 sky130_fd_sc_hd__buf_1
+xdn5_drive dn_all 0 0 vdd vdd dn5 sky130_fd_sc_hd__buf_1
+xup4_drive up_all 0 0 vdd vdd up4 sky130_fd_sc_hd__buf_1
+xdn4_drive dn_all 0 0 vdd vdd dn4 sky130_fd_sc_hd__buf_1
+xup3_drive up_all 0 0 vdd vdd up3 sky130_fd_sc_hd__buf_1
+xdn3_drive dn_all 0 0 vdd vdd dn3 sky130_fd_sc_hd__buf_1
+xup2_drive up_all 0 0 vdd vdd up2 sky130_fd_sc_hd__buf_1
+xdn2_drive dn_all 0 0 vdd vdd dn2 sky130_fd_sc_hd__buf_1
+xup1_drive up_all 0 0 vdd vdd up1 sky130_fd_sc_hd__buf_1
+xdn1_drive dn_all 0 0 vdd vdd dn1 sky130_fd_sc_hd__buf_1
+xup0_drive up_all 0 0 vdd vdd up0 sky130_fd_sc_hd__buf_1
+xdn0_drive dn_lsb 0 0 vdd vdd dn0 sky130_fd_sc_hd__buf_1
 
 * TOP PLATES
 * Both plates start as held charge at 0.9 V +- 0.5 mV with every bottom plate at VCM
@@ -83,6 +85,10 @@ xdacn topn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 up8 up7 up6 up5 up4 up3 up2 up1 u
 xbias ibias nbias ntrim vdd 0 bias
 xclock clk latch_en clkl lclk vdd 0 clkbuf
 xcomp topp topn comp lclk sample cal t5 t4 t3 t2 t1 t0 nbias ntrim vdd 0 comparator
+
+* LOGIC PIN LOADS
+cclkl_pins clkl 0 62f
+ccomp_pins comp 0 5f
 
 .tran 5p 63n
 .save v(lclk) v(comp) v(topp) v(topn) v(vdd)

@@ -10,6 +10,7 @@
 .include ../circuits/comparator.sp
 .include ../circuits/bias.sp
 .include ../circuits/clkbuf.sp
+.include ../build/cells/sar_drivers.sp
 
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
 .param tedge=100p vin=0.3m
@@ -30,9 +31,9 @@ ibias_source vdd ibias {ibias}
 vclock clock_source 0 pulse(0 {vdd} 10n {tedge} {tedge} {5n-tedge} 10n)
 rclock clock_source clk 1k
 vsample_source sample_source 0 pwl(0 {vdd} {25n+tclkq} {vdd} {25n+tclkq+tedge} 0)
-rsample sample_source sample 1k
+xsample_drive sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_1
 vlatch_en latch_en_source 0 pwl(0 0 {25n+tclkq} 0 {25n+tclkq+tedge} {vdd} {125n+tclkq} {vdd} {125n+tclkq+tedge} 0)
-rlatch_en latch_en_source latch_en 1k
+xlatch_en_drive latch_en_source 0 0 vdd vdd latch_en sky130_fd_sc_hd__buf_1
 
 * INPUTS
 * Differential vin around VCM, through 1 kOhm each
@@ -45,14 +46,15 @@ rinn inn_source inn 1k
 * Mid code, CAL low, every DAC bottom plate held at VCM
 vlogic_high logic_high 0 {vdd}
 vlogic_low logic_low 0 0
-rt5 logic_high t5 1k
-rt4 logic_low t4 1k
-rt3 logic_low t3 1k
-rt2 logic_low t2 1k
-rt1 logic_low t1 1k
-rt0 logic_low t0 1k
-rcal logic_low cal 1k
-rdac logic_low dac_idle 1k
+xt5_drive logic_high 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
+xt4_drive logic_low 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
+xt3_drive logic_low 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
+xt2_drive logic_low 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
+xt1_drive logic_low 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
+xt0_drive logic_low 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
+xcal_drive logic_low 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
+* one driver holds every idle DAC control low
+xdac_drive logic_low 0 0 vdd vdd dac_idle sky130_fd_sc_hd__buf_4
 
 * SAMPLERS, DACS AND CALIBRATION SWITCH
 xsamplep inp topp sample vdd 0 sampler
@@ -65,6 +67,10 @@ xcal topp topn vcm cal vdd 0 calswitch
 xbias ibias nbias ntrim vdd 0 bias
 xclock clk latch_en clkl lclk vdd 0 clkbuf
 xcomp topp topn comp lclk sample cal t5 t4 t3 t2 t1 t0 nbias ntrim vdd 0 comparator
+
+* LOGIC PIN LOADS
+cclkl_pins clkl 0 62f
+ccomp_pins comp 0 5f
 
 .tran 10p 126n
 .save v(topp) v(topn) v(lclk) v(comp)

@@ -1,4 +1,4 @@
-* Rutile offset bench: calibration from 1 V between the top plates, then the residual offset
+* Rutile offset bench: cold start and calibration from 1 V between the top plates, then the offset after and before trim
 
 .include channel.sp
 
@@ -6,63 +6,85 @@
 .param mc_mm_switch=1
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
 
-* SUPPLY
-vsupply vdd 0 {vdd}
+* SUPPLY RAMP
+vsupply vdd 0 pwl(0 0 200n {vdd})
 
 * CLOCK AND RESET
-vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
+* Reset is released 1 us after the supply ramp, 2 ns after a rising CLK edge.
+* The clock starts 200 ns before the release, which saves run time in the quiet start.
+.param trelease=1.202u
+vclock clock_source 0 pulse(0 {vdd} 1.0u 100p 100p 4.9n 10n)
 rclock clock_source clk 1k
-vreset rst_n 0 pwl(0 0 52n 0 52.1n {vdd})
+vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {vdd})
 
 * A reset in the middle of a conversion can leave 1 V between the top plates
 .ic v(xadc.topp)=1.4 v(xadc.topn)=0.4
 
-* OFFSET TRACKING LOOP
+* OFFSET TRACKING LOOPS
 * After calibration the converter runs on, and each DVALID pulse moves the
-* differential input vx towards the point where the sign decision flips. The
-* step halves every conversion (8 mV, 4 mV, ...), so after nine conversions vx
-* sits within 32 uV of the input offset. The loop is bench equipment.
-.param step0=8m tstart=705n tconv=120n cloop=1p
-bloop 0 vx i = 'cloop*step0/10n * exp(-max(time-tstart, 0)*0.693147/tconv) * v(dvalid)/vdd * (1 - 2*v(d9)/vdd)'
+* differential input vx towards the point where the sign decision flips, by a
+* step that halves every conversion. Seven conversions from 4 mV leave vx within
+* 63 uV of the trimmed offset. TRIM_MID then holds the trim at code 32, with the
+* half-step unit off as in every conversion, and eight conversions from 16 mV
+* find the untrimmed offset within 125 uV over +-32 mV. The loops are bench equipment.
+.param tconv=120n cloop=1p
+.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+6*tconv+9n}
+.param step_trimmed=4m step_untrimmed=16m
+bloop_trimmed 0 vx i = 'cloop*step_trimmed/10n * exp(-max(time-tfirst+5n, 0)*0.693147/tconv)
++ * (time < ttrimmed) * v(dvalid)/vdd * (1 - 2*v(d9)/vdd)'
+bloop_untrimmed 0 vx i = 'cloop*step_untrimmed/10n * exp(-max(time-ttrimmed-tconv+15n, 0)*0.693147/tconv)
++ * (time > ttrimmed) * v(dvalid)/vdd * (1 - 2*v(d9)/vdd)'
 cloop vx 0 {cloop}
 rloop vx 0 1e12
+vtrim_mid trim_mid 0 pwl(0 0 {ttrimmed} 0 {ttrimmed+0.1n} {vdd})
 einp inp_source 0 vol = 'vcm + v(vx)/2'
 einn inn_source 0 vol = 'vcm - v(vx)/2'
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-.tran 0.1n 1.72u
+.tran 0.1n {ttrimmed+8*tconv+40n}
 
 .control
 set num_threads=1
-save vdd vx dvalid done d9 t5 t4 t3 t2 t1 t0
+save vdd rst_n vx dvalid done d9 t5 t4 t3 t2 t1 t0 trim_mid
 run
 
-meas tran supply find v(vdd) at=1.71u
+meas tran supply find v(vdd) at=1.1u
 let half = supply/2
-let trelease = 52n
+meas tran trelease_meas when v(rst_n)=$&half rise=1
 meas tran tdone when v(done)=$&half rise=1
-let done_clocks = ceil((tdone - trelease)/10n)
+let done_clocks = ceil((tdone - trelease_meas)/10n)
 print done_clocks
 let trim = 32*(v(t5) gt half) + 16*(v(t4) gt half) + 8*(v(t3) gt half) + 4*(v(t2) gt half) + 2*(v(t1) gt half) + (v(t0) gt half)
-meas tran trim_code find trim at=1.71u
+meas tran tforce when v(trim_mid)=$&half rise=1
+let tcode = tforce - 5n
+meas tran trim_code find trim at=$&tcode
 
-* RESIDUAL OFFSET
-meas tran updates when v(dvalid)=$&half rise=9 td=$&tdone
-let tfinal = updates + 15n
-meas tran vx_final find v(vx) at=$&tfinal
-let vos_signed_mv = vx_final*1000
+* AFTER TRIM
+* Seven loop updates after DONE, read 15 ns after the seventh
+meas tran tupdate when v(dvalid)=$&half rise=7 td=$&tdone
+let tread = tupdate + 15n
+let early = tforce - tread
+meas tran vx_trimmed find v(vx) at=$&tread
+let vos_signed_mv = vx_trimmed*1000
 let vos_mv = abs(vos_signed_mv)
-print vos_signed_mv
-print vos_mv
 
-* UNTRIMMED OFFSET
-* An estimate, not a measurement: the residual plus the correction of the code
-* reached, (code - 31.5) steps, at the nominal tt step of 1.77 mV from a DC run
-* of the preamplifier and trim DAC. The step is 1.49 mV at ss_cold and 2.03 mV at ff_hot.
-let trim_step_mv = 1.77
-let vos_untrimmed_est_mv = vos_signed_mv + (trim_code - 31.5)*trim_step_mv
-print vos_untrimmed_est_mv
+* BEFORE TRIM
+* Eight more updates at code 32, read 15 ns after the last
+meas tran tuntrimmed when v(dvalid)=$&half rise=8 td=$&tforce
+let tread = tuntrimmed + 15n
+meas tran vx_untrimmed find v(vx) at=$&tread
+let vos_untrimmed_mv = vx_untrimmed*1000
+
+* The loops must have run in step with the conversions, and the untrimmed
+* offset must lie inside the second loop's reach
+if (abs(early) lt 4n) & (abs(vos_untrimmed_mv) lt 31.5)
+  print vos_signed_mv
+  print vos_mv
+  print vos_untrimmed_mv
+else
+  echo "offset bench: a loop fell out of step with DVALID, or the untrimmed offset lies beyond 31.5 mV, no figure printed"
+end
 .endc
 
 .end

@@ -8,15 +8,10 @@
 vsupply vdd 0 {vdd}
 
 * CLOCK AND RESET
+vtrim_mid trim_mid 0 0
 vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
 rclock clock_source clk 1k
 vreset rst_n 0 pwl(0 0 22n 0 22.1n {vdd})
-
-* LOGIC INPUT LOAD
-* The kit cells' clock pins (36 of them, 62 fF from the Liberty) and the COMP
-* pin, which the d_cosim bridges do not present
-cclkl_pins clkl 0 62f
-ccomp_pins comp 0 5f
 
 * INPUT
 * A -1 dBFS sine at 4.1 MHz, so the DAC switches as in use

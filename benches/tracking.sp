@@ -2,6 +2,7 @@
 
 .include ../circuits/sampler.sp
 .include ../circuits/cdac.sp
+.include ../build/cells/sar_drivers.sp
 
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 tclkq=0.35n
 
@@ -21,9 +22,10 @@ vcm_source cm_source 0 {vcm}
 rcm cm_source vcm 50
 
 * SAMPLE
-* Rises and falls one clock-to-output after a falling CLK edge, high for two clocks
+* Rises and falls one clock-to-output after a falling CLK edge, high for two clocks,
+* and reaches the samplers through the kit cell that drives it in the channel
 vsample sample_source 0 pulse(0 {vdd} {tsample_rise} {tedge} {tedge} {ttrack-tedge} {tconv})
-rsample sample_source sample 1k
+xsample_drive sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_1
 
 * INPUTS
 vinp inp_source 0 sin({vcm} {amplitude} {fin} 0 0 0)

@@ -11,14 +11,35 @@ xdiode4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2
 * 5 kOhm to the tail gates filters the switching noise that couples back onto the line
 xgate_filter IBIAS NBIAS VSS sky130_fd_pr__res_high_po W=0.35 L=5
 
-* TRIM REFERENCE
+* TRIM REFERENCE CURRENT
+* The PMOS are wide so that the mirror output stays in saturation under the helper's
+* gate at ss_cold, 1.62 V, where it has about 0.15 V left.
 xsink pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdiode1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdiode2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Half of 2.5 uA into four trim units sets 0.31 uA a unit, for 44 mV of range at ss_cold
-xpmirror NTRIM pgate VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim1 NTRIM NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim2 NTRIM NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim3 NTRIM NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim4 NTRIM NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdiode1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpdiode2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Half of 2.5 uA, about 0.31 uA for each of the four units at tt
+xpmirror reference pgate VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* TRIM REFERENCE UNITS
+* The four reference units drive NTRIM through a source follower instead of being
+* diode-connected. As plain diodes they charged the 7 pF of trim unit gates in about 5 us.
+* Their drains now sit near the trim units' own drain voltage.
+xtrim1 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim2 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim3 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim4 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GATE DRIVER
+* lvt in weak inversion for the least gate-source drop, about 150 uS at 5 uA
+xhelper VDD reference NTRIM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 5 uA follower load, two tail fingers
+xpull1 NTRIM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull2 NTRIM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOOP COMPENSATION
+* The reference node is made the dominant pole and the zero is placed near the NTRIM pole
+* (7 pF against the follower's gm), for 54 to 69 degrees near 2.6 MHz. The capacitor goes to
+* VSS: taken to VDD it lifted the node with the supply ramp and NTRIM overshot at ff_hot.
+xzero reference compensation VSS sky130_fd_pr__res_high_po_0p35 L=40
+xcompensation compensation VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 .ends bias

@@ -1,3 +1,8 @@
+.include preamp.sp
+.include trimdac.sp
+.include strongarm.sp
+.include srlatch.sp
+
 .subckt comparator INP INN COMP LCLK SAMPLE CAL T5 T4 T3 T2 T1 T0 NBIAS NTRIM VDD VSS
 
 xpreamp INP INN outp outn SAMPLE NBIAS VDD VSS preamp

@@ -26,8 +26,8 @@ xtail16 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.
 
 * LOADS
 * 15.4 kOhm sets the gain near 5, at most 6 at ss_cold
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po W=0.35 L=14.4
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po W=0.35 L=14.4
+xloadp VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=14.4
+xloadn VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=14.4
 
 * OUTPUT SHORT DURING TRACKING
 * PMOS because the outputs sit within 0.5 V of VDD, where an NMOS is off at ss_cold.
@@ -39,10 +39,6 @@ xshort OUTP sample_b OUTN VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74
 * 3.9 fF a side narrows the noise bandwidth, and the output pole stays under 0.4 ns at ss_cold
 xbandp OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25
 xbandn OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25
-
-* WIRING
-cwirep OUTP VSS 5f
-cwiren OUTN VSS 5f
 .ends preamp
 
 .subckt preamp_inv Y A VDD VSS

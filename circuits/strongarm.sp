@@ -20,10 +20,4 @@ xreset_on OUTN LCLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 xreset_op OUTP LCLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_xn xn LCLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_xp xp LCLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WIRING
-cwire_outp OUTP VSS 5f
-cwire_outn OUTN VSS 5f
-cwire_xp xp VSS 5f
-cwire_xn xn VSS 5f
 .ends strongarm

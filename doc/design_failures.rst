@@ -91,3 +91,61 @@ Control-section traps in the benches
 In an ngspice control section `>` redirects output, so comparisons use `gt`, a deck parameter such as
 vdd is not a vector (the benches measure v(vdd) instead), and `$&name` inside a `while` loop expands to
 an internal name, so the adc bench's eight conversions are written out in full.
+
+Resistors lost from the extraction
+----------------------------------
+
+A full Magic DRC (`drc style drc(full)` with `drc catchup`) or a `gds write` run before `extract` in
+the same Magic session made the res_high_po loads vanish from the extracted netlist, and a GDS written
+after a full DRC read back as res_generic_po, so LVS failed. The layout script now writes the GDS right
+after drawing, and extraction and DRC each run in a fresh session on that GDS.
+
+Generator pads and MIM spacing in the preamplifier
+--------------------------------------------------
+
+The generator's unused gate pads broke the metal1 minimum area (met1.6), so they are joined into
+0.26 um bars. The two band-limit MIM capacitors broke capm.11 (1.34 um from a MIM to other metal3),
+so their bottom plates share one metal3 plate and the output risers keep 1.48 um away.
+
+Trim DAC rows far from a tap
+----------------------------
+
+The middle rows of the trim unit array were more than 15 um from a substrate tap (LU.2). A tap strip
+now runs along every routing channel of the array, which also gives every row the same surroundings.
+
+Preamplifier and trim DAC tap rings
+-----------------------------------
+
+The preamplifier was meant to share the trim DAC's VSS rail by abutment, but the two generator tap
+rings overlapped with their contacts out of step, a Magic DRC error. The preamplifier now sits 0.4 um
+above the trim DAC, and the two VSS rails are joined by a strap beside it.
+
+Extracted comparator misses its decisions
+-----------------------------------------
+
+The first drawn core is DRC and LVS clean, but on its extracted netlist the decision bench gives no
+figure at any corner: the plain +1 mV decision and the -1 mV one after a positive full-scale decision
+find no COMP edge (signoff run of signoff/comparator.toml, extracted, tt, ss_cold and ff_hot). Two
+causes were found.
+
+- Each preamplifier output carries about 36 fF of wiring and 15.6 fF between outp and outn, where the
+  schematic had estimated 5 fF. About 10 fF of the coupling lies in the trim DAC, whose two output
+  buses cross its whole 106 um width, and the rest in the output columns and StrongARM input tracks.
+  The differential time constant is near 1 ns against the 0.4 ns budget, and 5 ns after a full-scale
+  decision about 40 mV of the previous decision is still on the outputs.
+- The drawn StrongARM and SR latch have a systematic offset of about -6.8 mV referred to the input
+  (+0.7 mV on the schematic), from unequal wiring of the two halves: LCLK couples 2.0 fF into one
+  latch output and 0.63 fF into the other, and the latch outputs (13.2 against 11.7 fF) and the
+  input pair drains (10.9 against 9.7 fF) are unequal.
+
+The DC balance of the extracted preamplifier and trim DAC is as on the schematic (0.32 mV between the
+outputs at code 32 with equal inputs, tt), so the loads and trim units are not the cause. The fix is a
+redrawn core: the trim DAC's switches next to the preamplifier outputs with short output buses, a
+StrongARM finger order that is common-centroid and mirror-symmetric, and paired nets on equal tracks.
+Until then signoff/rutile.toml simulates the comparator's schematic, and the extracted decision row
+stands in signoff/pending. That schematic lost its 5 fF wire estimates, because it is also the LVS
+schematic of the drawn core and an ideal capacitor fails LVS.
+
+The DC balance and the numbers above come from a DC run of the extracted and schematic comparator side
+by side, from extracted wiring capacitances read off the netlist, and from a scratch ramp bench of the
+extracted latch, all outside CI.

@@ -121,3 +121,73 @@ A second reading of the plan raised three more cases, which held.
        the DAC gates, 0.8 tclkq for the wider trim and data gates). The chain at ss_cold is about 1.2 ns,
        which leaves 3.8 ns for a DAC step measured at 0.20 ns and the preamplifier's 0.40 ns.
      - adc bench at ss_cold; the flow's own bound is listed with the flow in signoff/pending
+
+A review of the first transistor cut read its netlists, benches and waveforms at ss_cold and found
+cases that no row saw. R14 to R20 are taken here; R21 (the trim over temperature) needs the model.
+Figures are schematic runs of `signoff sim signoff/rutile.toml BENCH --corner NAME` unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - NTRIM carries about 7 pF of long trim gates fed by 1.25 uA and settled in 4.7 us, so RST_N had
+       to be held 6 us after power-up.
+     - system
+     - The four reference units drive NTRIM through an lvt source follower loaded by 5 uA, with an
+       RC on the reference node as the dominant pole. The unit current is within 0.03% of its final
+       value when reset is released 1 us after the supply ramp, at every corner and crossing (bias
+       alone, 200 ns ramp). Phase margin 53.7 to 68.5 degrees from AC loop-break runs outside CI.
+     - adc bench (supply ramp, reset 1 us after it, at every corner and crossing) and offset bench
+       (the same start); the loop's stability is listed in signoff/pending until a bench shows it
+   * - R15
+     - At ff_hot some sampler devices saw 2.06 to 2.11 V at each track start, and the gate-discharge
+       cascode about 2.1 V at the hold start with 1.4 V in.
+     - reliability
+     - The cascode is an lvt device in an isolated p-well tied to its source. The track-start edge
+       is slowed by a weak first inverter, and the fast internal nets carry MIM damping and wire
+       estimates. The bootstrap is unchanged.
+     - sampler.vstress_v (row sampler_vstress, at most 2.03 V, every corner): 1.920 / 1.928 / 2.024 V
+       at tt / ss_cold / ff_hot; gate to body counts as the smaller of abs(Vgb) and the larger of
+       abs(Vgs) and abs(Vgd), since an on channel shields the gate from the body
+   * - R16
+     - No row failed if the preamplifier output short was lost, because the fit takes an error that
+       follows the input's sign as gain.
+     - false pass
+     - A figure of the preamplifier's differential output when SAMPLE falls on the two
+       near-full-scale inputs of the adc run, held to one tenth of the smallest saturated swing.
+     - adc.preamp_hold_mv (row preamp_hold, at most 56 mV, every corner): 17.0 / 42.2 / 12.2 mV.
+       On a copy with the short removed the adc run at ss_cold gave 588.9 mV, while the conversion
+       row still passed at 0.484 LSB
+   * - R17
+     - The adc run had no mismatch, so its search always found code 31, and the fit's free offset
+       absorbed any offset left.
+     - false pass
+     - The adc run turns mismatch on (one draw a corner), and the fit's offset is held against its
+       ideal of -0.5 code.
+     - adc.fit_offset_error_codes (row converter_offset, at most 1.5 codes, every corner): 0.107 /
+       0.364 / 0.512 codes, trim codes 36 / 37 / 37
+   * - R18
+     - The d_cosim bridges drove the DAC with ideal 50 ps edges, and CLKL and COMP carried no pin load.
+     - loses margin
+     - Each bridge drives the kit cell that will drive its net (buf_4 on UP8 and DN8, buf_2 on UP7
+       and DN7, buf_1 elsewhere), CLKL carries 62 fF and COMP 5 fF of logic pins, in the channel and
+       in the decision, kickback and tracking benches.
+     - adc bench at ss_cold: the top-plate difference of the last two decisions moved at most
+       0.003 mV between the latch edge and the next DAC step (0.027 mV after the large early steps)
+   * - R19
+     - make mc's untrimmed offset was an estimate with the wrong sign of the residual.
+     - wrong figure
+     - The offset bench measures it in the same run and draw: after the trimmed offset, the trim is
+       held at code 32 with the half-step unit off and the same tracking loop runs again.
+     - offset.vos_untrimmed_mv, printed by every offset run; make mc
+   * - R20
+     - Full scale is short of 1.0 V because every DAC step divides by the total top-plate capacitance.
+     - datasheet
+     - Full scale and gain at each corner are given in the README from the adc run's fit.
+     - adc.fit_gain, every corner

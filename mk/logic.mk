@@ -4,18 +4,26 @@ COSIM_LIB := build/cosim/rutile_sar_cosim.so
 GATES_VERILOG := build/gates/rutile_sar.v
 GATES_SPICE := build/gates/sar_gates.sp
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+DRIVER_SPICE := build/cells/sar_drivers.sp
+DRIVER_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
 
 .PHONY: cosim gates logic-test
 
 # D_COSIM LIBRARY
 # vlnggen names the library after its first .v argument, so the wrapper goes first.
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIB) $(DRIVER_SPICE)
 
 $(COSIM_LIB): $(RTL) $(COSIM_WRAPPER)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(CURDIR)/$(COSIM_WRAPPER) $(CURDIR)/$(RTL) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# OUTPUT DRIVERS
+# The kit cells that drive the logic's outputs in the d_cosim channel
+$(DRIVER_SPICE): scripts/gates_to_spice.py
+	mkdir -p build/cells
+	$(PYTHON) scripts/gates_to_spice.py cells $(KIT_SPICE) $@ $(DRIVER_CELLS)
 
 # GATE-LEVEL NETLIST
 gates: $(GATES_SPICE)

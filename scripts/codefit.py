@@ -12,6 +12,10 @@ LSB_V = FULL_SCALE_V / 2**BITS
 MID_CODE = 2 ** (BITS - 1)
 GAIN_LOW, GAIN_HIGH = 0.85, 1.15
 
+# An ideal converter reads MID_CODE just above zero input, so a line through its
+# truncated codes crosses zero input half a code lower.
+IDEAL_OFFSET_CODES = -0.5
+
 LINE = re.compile(r"^\s*(vin|code)_(\d+)\s*=\s*(\S+)\s*$")
 
 
@@ -80,8 +84,11 @@ def main(argv):
     except (OSError, FitError) as problem:
         print(f"codefit: {path}: {problem}", file=sys.stderr)
         return 1
+    offset_error = offset - MID_CODE - IDEAL_OFFSET_CODES
     print(f"fit_gain = {gain:.4f}")
     print(f"fit_offset_codes = {offset - MID_CODE:.3f}")
+    print(f"fit_offset_error_codes = {abs(offset_error):.3f}")
+    print(f"fit_offset_signed_codes = {offset_error:.3f}")
     print(f"max_error_lsb = {error:.3f}")
     return 0
 

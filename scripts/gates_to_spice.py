@@ -328,7 +328,40 @@ def convert(netlist_text, kit_text, port_map, subckt="sar_gates", top="rutile_sa
     return "\n".join(out)
 
 
+def extract_cells(kit_text, names):
+    """The named kit cells alone, for benches that place a few drivers by hand."""
+    if not names:
+        raise NetlistError("no cell named")
+    cells = read_kit_cells(kit_text)
+    out = []
+    for name in names:
+        if name not in cells:
+            raise NetlistError(f"cell {name} is not in the kit SPICE")
+        out += cells[name]["body"] + [""]
+    return "\n".join(out)
+
+
+def cells_main(argv):
+    parser = argparse.ArgumentParser(description="Copy named cells out of the kit SPICE.")
+    parser.add_argument("kit_spice", help="sky130_fd_sc_hd.spice of the kit")
+    parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("cells", nargs="+", help="full cell names")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.kit_spice) as handle:
+            text = extract_cells(handle.read(), args.cells)
+    except (OSError, NetlistError) as error:
+        print(f"gates_to_spice: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "cells":
+        return cells_main(argv[1:])
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="Yosys netlist (write_verilog -noattr)")
     parser.add_argument("kit_spice", help="sky130_fd_sc_hd.spice of the kit")

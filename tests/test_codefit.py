@@ -70,6 +70,31 @@ class CodeFit(unittest.TestCase):
         gain, offset, _ = codefit.fit(self.inputs, self.ideal(shift=7))
         self.assertAlmostEqual(offset - 512, 6.5, delta=0.6)
 
+    def figures(self, text):
+        done = self.run_script(text)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in done.stdout.splitlines())}
+
+    def test_ideal_offset_error_is_zero(self):
+        figures = self.figures(log(self.inputs, self.ideal()))
+        self.assertAlmostEqual(figures["fit_offset_codes"], -0.5, delta=0.25)
+        self.assertLess(figures["fit_offset_error_codes"], 0.25)
+
+    def test_offset_error_sign_and_size(self):
+        high = self.figures(log(self.inputs, self.ideal(shift=2)))
+        low = self.figures(log(self.inputs, self.ideal(shift=-2)))
+        self.assertAlmostEqual(high["fit_offset_signed_codes"], 2.0, delta=0.25)
+        self.assertAlmostEqual(low["fit_offset_signed_codes"], -2.0, delta=0.25)
+        self.assertAlmostEqual(high["fit_offset_error_codes"], 2.0, delta=0.25)
+        self.assertAlmostEqual(low["fit_offset_error_codes"], 2.0, delta=0.25)
+
+    def test_offset_error_garbled_input_fails(self):
+        text = log(self.inputs, self.ideal(shift=2)).replace("vin_4 = ", "vin_4 = x")
+        done = self.run_script(text)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("fit_offset_error_codes", done.stdout)
+
     def run_script(self, text):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "run.log"

@@ -137,5 +137,44 @@ class BadInput(unittest.TestCase):
             self.assertIn("gates_to_spice", result.stderr)
 
 
+class KitCells(unittest.TestCase):
+    def test_named_cells_in_order(self):
+        text = gates_to_spice.extract_cells(KIT, ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1"])
+        self.assertLess(text.index("dfrtp_1 CLK"), text.index("inv_1 A"))
+        self.assertIn("VPB VPWR Q\n", text)
+        self.assertEqual(text.count(".ends"), 2)
+
+    def test_unknown_cell_fails(self):
+        with self.assertRaisesRegex(gates_to_spice.NetlistError, "buf_4"):
+            gates_to_spice.extract_cells(KIT, ["sky130_fd_sc_hd__buf_4"])
+
+    def test_no_cell_fails(self):
+        with self.assertRaises(gates_to_spice.NetlistError):
+            gates_to_spice.extract_cells(KIT, [])
+
+    def test_command_writes_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = os.path.join(folder, "kit.spice")
+            out = os.path.join(folder, "cells.sp")
+            with open(kit, "w") as handle:
+                handle.write(KIT)
+            result = subprocess.run([sys.executable, SCRIPT, "cells", kit, out, "sky130_fd_sc_hd__inv_1"],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            with open(out) as handle:
+                self.assertTrue(handle.read().startswith(".subckt sky130_fd_sc_hd__inv_1 A VGND"))
+
+    def test_command_fails_on_garbled_kit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = os.path.join(folder, "kit.spice")
+            out = os.path.join(folder, "cells.sp")
+            with open(kit, "w") as handle:
+                handle.write(".subckt sky130_fd_sc_hd__inv_1 A Y\nX0 Y A 0 0 nfet\n")
+            result = subprocess.run([sys.executable, SCRIPT, "cells", kit, out, "sky130_fd_sc_hd__inv_1"],
+                                    capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertFalse(os.path.exists(out))
+
+
 if __name__ == "__main__":
     unittest.main()

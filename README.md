@@ -25,73 +25,127 @@ continuously, 12 clocks a conversion at 100 MHz.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated by `signoff run
-signoff/rutile.toml` in ngspice 45 with the kit's combined models, the SAR logic acting through d_cosim
-and Verilator, and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The table is that run's, and
-`spec/table.md` under build/signoff/rutile/ holds it in full.
+All figures below are from the schematic, simulated in ngspice 45 with the kit's combined models, the
+SAR logic acting through d_cosim and Verilator behind the kit's buffer cells, and estimated wire loads
+on every block but the comparator (see The drawn core). The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The figures come from
+single-bench runs of this revision (`signoff sim signoff/rutile.toml BENCH --corner NAME`); CI's
+`signoff run` writes the whole table to build/signoff/rutile/spec/table.md, with the offset rows over
+their six mismatch samples at each corner.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| conversion_typical, largest code error from the best-fit line (adc) | 1.0 LSB, tt | 0.544 | | | met |
-| conversion_corners, the same at every corner (adc) | 2.0 LSB | 0.544 | 0.509 | 0.721 | met |
-| trim code and DONE clock of the adc run | | 31, 54 | 31, 54 | 31, 54 | |
-| offset_trimmed, worst of six mismatch samples (offset) | 2.0 mV | 0.730 | 0.517 | 0.891 | met |
-| offset_trimmed_stretch (offset) | 1.0 mV | 0.730 | 0.517 | 0.891 | met, stretch |
-| done_clocks (offset) | 64 clocks | 54 | 54 | 54 | met |
-| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns, ss_cold | | 0.566 | | met |
-| input_noise, estimate (noise) | 0.6 mV rms | 0.407 | 0.306 | 0.521 | met |
-| kickback held on the top plates (kickback) | 1.0 mV | 0.0008 | 0.0011 | 0.0008 | met |
-| supply_current, analog 98.9 uA plus logic 48.5 uA (supply) | 250 uA, tt | 147.4 | | | met |
-| logic_reset, unknown outputs after reset (reset, Icarus) | 0 | 0 | | | met |
-| sampler_ron, worst over 0.4 to 1.4 V (sampler, own row) | 250 Ohm | 109.5 | 106.5 | 109.8 | met |
-| sampler_ron_spread (sampler, own row) | 60 Ohm | 8.2 | 10.8 | 7.5 | met |
-| tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -83.1 | -90.0 | -84.0 | met |
-| sndr, model_agreement, model_yield_stretch, logic_bench | | | | | not built (no model yet) |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built (no flow yet) |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.359 | 0.617 | 0.697 |
+| trim code and DONE clock of the adc run, one mismatch draw a corner | | 36, 54 | 37, 54 | 37, 54 |
+| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.107 | 0.364 | 0.512 |
+| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 56 mV | 17.0 | 42.2 | 12.2 |
+| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 0.506 | |
+| input_noise, estimate (noise) | 0.6 mV rms | 0.459 | 0.341 | 0.593 |
+| kickback held on the top plates (kickback) | 1.0 mV | 0.0007 | | |
+| sampler_ron, worst over 0.4 to 1.4 V (sampler, own row) | 250 Ohm | 114.8 | 114.1 | 114.2 |
+| sampler_ron_spread (sampler, own row) | 60 Ohm | 10.8 | 15.1 | 9.4 |
+| sampler_vstress, largest voltage across a sampler device (sampler, own row) | 2.03 V | 1.920 | 1.928 | 2.024 |
+| tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -83.3 | -88.4 | -89.7 |
 
-The noise figure misses the architecture's own 0.4 mV budget at ff_hot, though it meets the
-specification's 0.6 mV. The trim DAC draws about 20 uA against its 16 uA budget, and the whole channel
-stays at 147 uA against 250 uA. The trim step is 1.77 mV at tt, 1.49 mV at ss_cold and 2.03 mV at
-ff_hot, over a range of at least ±50 mV (DC runs of the preamplifier and trim DAC, outside CI).
+The offset rows (offset_trimmed, its stretch row and done_clocks) and supply_current are judged by CI
+only. make mc gives the offset over 30 seeds at tt (below). The noise figure is an estimate from .noise
+of the preamplifier with its latch load and of the latch at its input, referred to the comparator
+input, because ngspice has no periodic noise analysis and its devices are silent in transient. It sits
+close to its limit at ff_hot because the comparator's schematic no longer carries estimated wire loads,
+which narrowed the preamplifier's noise bandwidth.
 
-The comparator noise is an estimate from .noise of the preamplifier with its latch load and of the
-latch at its input, referred to the comparator input, because ngspice has no periodic noise analysis
-and its devices are silent in transient.
+Full scale is set by the fit gain of the adc run, because every DAC step divides by the total top-plate
+capacitance with its parasitic:
+
+| corner | fit gain (adc run) | full scale, differential |
+|---|---|---|
+| tt | 1.029 | ±0.972 V |
+| ss_cold | FIT_SS | FS_SS |
+| ff_hot | 1.038 | ±0.964 V |
+
+The gains come from the adc bench runs named above (signoff sim, schematic, one mismatch draw).
+
+### Offset over 30 seeds
+
+MC_SUMMARY
+
+### Crossings
+
+Each block's shortest bench and one whole-converter run went once through the crossings of the
+specification's ranges, outside CI, with `signoff sim tests/crossings.toml BENCH --corner NAME`
+(schematic). ss_cold is the slow and cold crossing. Fast and hot at low supply is ff at 1.62 V and
+85 C, and passives against transistors are ss transistors with res and cap low (1.62 V, -40 C) and ff
+transistors with res and cap high (1.98 V, 85 C). Every run passed.
+
+| bench, figure | limit | ff, 1.62 V, 85 C | ss, res and cap low | ff, res and cap high |
+|---|---|---|---|---|
+| adc, largest code error | 2.0 LSB | 0.504 | 0.721 | 0.583 |
+| adc, trim code | | 36 | 37 | 36 |
+| adc, preamp_hold | 56 mV | 17.9 | 25.3 | 13.9 |
+| adc, converter offset | 1.5 codes | 0.110 | 0.369 | 0.399 |
+| sampler, Ron worst / spread | 250 / 60 Ohm | 148.5 / 18.4 | 119.9 / 18.3 | 111.0 / 8.1 |
+| sampler, vstress | 2.03 V | 1.737 | 1.898 | 2.021 |
+| decision | 3.0 ns | 0.347 | 0.544 | 0.246 |
+| kickback | 1.0 mV | 0.0975 | 0.0006 | 0.0036 |
+| noise, estimate | 0.6 mV rms | 0.590 | 0.418 | 0.478 |
+
+The trim reference's start-up was checked alone at the same crossings (bias with the comparator's
+NTRIM load, 200 ns supply ramp): the unit current is within 0.03% of its final value when reset is
+released 1 us after the ramp, and the follower loop's phase margin is 53.7 to 68.5 degrees (AC
+loop-break runs, outside CI).
+
+## The drawn core
+
+![comparator layout](doc/comparator_layout.png)
+
+The comparator (preamplifier, trim DAC, StrongARM, SR latch and output buffer) is drawn by
+layout/comparator.tcl, which places the kit's Magic device generators and draws its own wires. The
+preamplifier pair is eight interleaved fingers (A A B B B B A A) with dummies, its loads sit side by side
+between dummy resistors, the trim units form a 4 x 16 common-centroid core in a ring of dummies, and
+the StrongARM input pair is split into W = 1 fingers (A A B B, tail, B B A A) with dummies. The cell is
+about 191 x 66 um (9705 um2), most of it the trim array. doc/comparator_layout.png is written from the
+GDS by scripts/layout_png.py (`make layout-png`).
+
+`signoff run signoff/comparator.toml` finds zero DRC errors (the kit's KLayout deck and Magic's full
+rules) and an LVS match, and the planted layout fault (a StrongARM input finger left out) fails LVS.
+The extracted core does not yet meet its decision row: each preamplifier output carries about 36 fF of
+wiring and 15.6 fF to its partner, which puts the output time constant near 1 ns, and the drawn latch
+has about -6.8 mV of systematic offset from unequal wiring of its halves. The row stands in
+signoff/pending, and signoff/rutile.toml still simulates the comparator's schematic until the core is
+redrawn (doc/design_failures.rst).
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times below are wall-clock times of single runs inside one
-`signoff run` of CI on an 8-core machine, with up to eight runs side by side, so a run alone is somewhat
-faster. The whole `make test` took 24.5 minutes there.
+Each ngspice run is single-threaded. The times are those of single `signoff sim` runs of this revision
+on an 8-core machine with other runs beside them, so a run alone is somewhat faster.
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| adc | 7.1 min | 7.2 min | 7.8 min |
-| offset, each sample | 3.4 min | 3.3 min | 4.0 min |
-| decision | 1.1 min (run alone) | 1.1 min | |
-| noise | 1 s | 1 s | 1 s |
-| kickback | 2.4 min | 2.4 min | 2.4 min |
-| sampler | 4 s | 5 s | 3 s |
-| tracking | 3.6 min | 3.6 min | 3.6 min |
-| supply, channel run then kit-cell logic run | 1.7 + 9.2 min | 11.3 min in all (run alone, outside CI) | |
-
-The adc bench spends about 2.5 minutes of its time in the 6 us before reset release. The supply bench
-runs at tt only in CI, since its row is held at tt, and gave 129.7 uA at ss_cold when run alone.
+| bench | time a run |
+|---|---|
+| adc | 3.5 to 4 min (reset 1 us after the supply ramp) |
+| offset, each sample | about 4 min (calibration, then the offset after and before trim) |
+| decision | 0.9 min |
+| noise | 1 s |
+| kickback | 1.5 min |
+| sampler | 7 s |
+| tracking | 2.8 min |
+| supply, channel run then kit-cell logic run, tt only | SUPPLY_TIME |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine's tool set, besides ngspice, Verilator,
-Icarus Verilog and Yosys. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, signoff/pending, which CI prints. The specification's limits are in
-signoff/rutile.limits.toml, a copy of the locked file, and signoff/rutile.toml adds the benches, the
-project's own rows and the planted faults.
+Icarus Verilog, Yosys, Magic, netgen and KLayout. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
+The specification's limits are in signoff/rutile.limits.toml and signoff/comparator.limits.toml, copies
+of the locked files. signoff/rutile.toml adds the converter's benches, the project's own rows and the
+planted circuit fault, and signoff/comparator.toml judges the drawn comparator alone (DRC, LVS and the
+decision time on its extracted netlist) with the planted layout fault.
 
 | command | what it does |
 |---|---|
-| `make test` | builds the d_cosim library and the kit-cell netlist of the logic, runs the measurement tests and the logic tests, then `signoff run signoff/rutile.toml`; this is what CI runs |
-| `make sim CORNER=ss TEMP=-40` | the adc bench at one process and temperature (VDD and tclkq follow the process, passives nominal), printing the trim code, the DONE clock and the eight codes with their fit |
-| `make mc` | the offset bench over 30 fixed seeds at tt, printing the trim code and trimmed offset of each, with the untrimmed offset estimated from the code |
+| `make test` | builds the d_cosim library, the kit-cell netlists and the layout, runs the measurement tests and the logic tests, then `signoff run signoff/rutile.toml` and `signoff run signoff/comparator.toml`; this is what CI runs |
+| `make sim CORNER=ss TEMP=-40` | the adc bench at the lock corner of that process (tt, ss_cold or ff_hot, with its supply, passives and tclkq) through `signoff sim`, so its mismatch draw and codes are CI's; prints the corner, the trim code, the DONE clock and the eight codes with their fit. A TEMP or VDD off the corner is run and said to be no corner of the lock. An unknown CORNER, a TEMP outside -40 to 85 C, a VDD outside 1.62 to 1.98 V or a missing kit stops before any simulation |
+| `make mc` | the offset bench over 30 fixed seeds at tt (`SEEDS=N`), a line as each seed finishes, then the table of offset before trim, trim code and offset after trim, measured, with a summary; it runs its own header, so its draws are not those of CI's samples |
+| `make layout`, `make lvs`, `make pex` | the layout script to build/layout/comparator.gds, Magic extraction and netgen against circuits/comparator.sp, and a capacitance-only extraction with the decision bench rerun on it at ss_cold |
 | `make cosim`, `make gates`, `make logic-test` | the logic's parts alone |
 
 ## Ports
@@ -99,7 +153,7 @@ project's own rows and the planted faults.
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | analog in | common mode 0.9 V, each side 0.4 to 1.4 V, full scale ±1.0 V differential |
+| INP, INN | analog in | common mode 0.9 V, each side 0.4 to 1.4 V; full scale ±0.97 V differential at tt (see Results) |
 | VREFP, VREFN | analog in | 1.4 V and 0.4 V |
 | VCM | analog in | 0.9 V, comparator common mode and DAC mid level |
 | IBIAS | analog in | 10 uA pushed into the bias mirror |
@@ -110,11 +164,11 @@ project's own rows and the planted faults.
 | DONE | out | calibration finished, 54 clocks after reset release |
 | TRIM[5:0] | out | trim code, for read-back |
 
-RST_N must be held low for at least 6 us after VDD and IBIAS are up, because the trim units' bias line
-takes about 5 us to settle. It must be released synchronously to CLK, on a rising CLK edge, and at the
-same time at both channels, so that each channel's synchroniser frees it on the same CLKL edge (5 ns of
-setup and hold, against at most 1.49 ns of recovery of the kit flip-flop at ss_cold). Both channels then
-sample on the same edge for as long as they run.
+RST_N may be released 1 us after VDD and IBIAS are up. The trim units' bias line is driven by a
+source follower and settles within 0.03% by then at every corner. RST_N must be released synchronously
+to CLK, on a rising CLK edge, and at the same time at both channels, so that each channel's synchroniser
+frees it on the same CLKL edge (5 ns of setup and hold, against at most 1.49 ns of recovery of the kit
+flip-flop at ss_cold). Both channels then sample on the same edge for as long as they run.
 
 In ngspice the channel is two subcircuits: `rutile` (circuits/rutile.sp, every analog block) and the
 logic, either `sar_cosim` (benches/sar_cosim.sp, rtl/rutile_sar.sv through d_cosim) or `sar_gates`
@@ -131,6 +185,8 @@ logic, either `sar_cosim` (benches/sar_cosim.sp, rtl/rutile_sar.sv through d_cos
   4.1 MHz), and a wider one loads the top plates beyond their 80 fF.
 - The trim DAC has one more unit that sinks from one preamplifier output while CAL is high. It shifts
   every level of the search by half a step, so the binary search rounds instead of truncating.
+- The gate-discharge cascode of the sampler sits in an isolated p-well (deep n-well) with its body on
+  its source, since its drain rises to VIN + VDD above the substrate while the switch is on.
 - The supply bench is two transistor runs whose VDD currents add: the channel with the logic in
   d_cosim, then the logic as kit cells driven by the first run's CLKL and COMP. One run of both did not
   fit its 15 minutes (the kit-cell logic alone took nearly 10 minutes for 940 ns).
@@ -143,10 +199,11 @@ logic, either `sar_cosim` (benches/sar_cosim.sp, rtl/rutile_sar.sv through d_cos
 | rtl/ | rutile_sar.sv |
 | benches/ | one ngspice deck a bench, the channel that the whole-converter benches share (channel.sp), the d_cosim wrapper and its subcircuit |
 | scripts/ | measurements (code fit, spectrum, supply runs, Monte Carlo table) and the netlist converter |
-| tests/ | the measurement scripts' tests, the logic's Icarus benches and the planted faults |
+| tests/ | the measurement scripts' tests, the logic's Icarus benches, the planted faults and crossings.toml, the crossing corners run by hand |
 | flow/ | the Yosys script for the kit-cell netlist |
-| signoff/ | rutile.toml, the copied rutile.limits.toml, pending |
-| doc/ | design_review.rst, design_failures.rst |
+| layout/ | comparator.tcl, the Magic script of the drawn comparator |
+| signoff/ | rutile.toml and comparator.toml, the copied limits files, pending |
+| doc/ | design_review.rst, design_failures.rst, comparator_layout.png (written by scripts/layout_png.py) |
 
 Design notes are in doc/: the review's findings with the run that covers each (design_review.rst), and
 each design failure met with its cause and fix (design_failures.rst).

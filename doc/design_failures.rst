@@ -15,9 +15,9 @@ that time the trim DAC sank no current, the search saw no effect of its code, an
 outputs sat 0.15 V higher than designed. At that common mode the StrongARM followed its previous
 decision: a -5 mV residue after a +116 mV decision was resolved as positive.
 
-Fix: RST_N must be held low for at least 6 us after VDD and IBIAS are up (README, ports). The adc bench
-releases reset 6.3 us after the start of the ramp, and then finds code 31 with 0.54 LSB of error at tt.
-A start-up boost on NTRIM would shorten the wait and is not built.
+Fix, first: RST_N was held low for 6 us after VDD and IBIAS were up, and the adc bench released reset
+6.3 us after the start of the ramp. Fix, now: the reference units drive NTRIM through a source follower
+(see below), and reset is released 1 us after the ramp.
 
 StrongARM followed its last decision
 ------------------------------------
@@ -149,3 +149,34 @@ schematic of the drawn core and an ideal capacitor fails LVS.
 The DC balance and the numbers above come from a DC run of the extracted and schematic comparator side
 by side, from extracted wiring capacitances read off the netlist, and from a scratch ramp bench of the
 extracted latch, all outside CI.
+
+Trim reference follower out of headroom
+---------------------------------------
+
+The first source-follower gate driver on NTRIM kept the PMOS mirror of W=1 L=2, which went into triode
+under the follower's gate at ss_cold and 1.62 V, and the unit current fell by 35% (bias alone). The
+mirror is now W=16 L=2 and the follower an lvt device in weak inversion, which leaves about 0.15 V.
+
+Trim reference loop slewing and overshoot
+-----------------------------------------
+
+With a plain capacitor from the reference node to VSS the loop was stable, but the node slewed on
+1.15 uA and NTRIM took 1.5 us. Taken to VDD the capacitor powered up high, and NTRIM overshot to 1.12 V
+at ff_hot. The capacitor now goes to VSS through a series resistor, whose zero sits near the NTRIM pole.
+
+Sampler cascode against the substrate
+-------------------------------------
+
+The new stress figure (largest voltage across any two terminals, sampler bench) read 3.16 V at ff_hot on
+the gate-discharge cascode, whose drain faces VIN + VDD while its body sat on the substrate. The cascode
+now sits in an isolated p-well with its body on its source. A standard device then still reached 2.03 V
+drain to source at the hold start at ss_cold, and an lvt device brings it to 1.93 V.
+
+Fast edges beyond the rails in the sampler
+------------------------------------------
+
+Minimum inverters with fast edges coupled through their drain-gate overlap and pushed internal sampler
+nets 30 to 120 mV past the rails at 1.98 V. The track-start inverter's NMOS is now weak, the internal
+nets carry wire estimates and MIM damping (the largest on hold_late, which the bootstrap bottom plate
+drags down), and SAMPLE comes from a buf_1, since a buf_2 took it 50 mV above VDD at ff_hot. The stress
+figure is 2.024 V at ff_hot against 2.03 V, so little margin is left.

@@ -47,8 +47,9 @@ their six mismatch samples at each corner.
 | sampler_vstress, largest voltage across a sampler device (sampler, own row) | 2.03 V | 1.920 | 1.928 | 2.024 |
 | tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -83.3 | -88.4 | -89.7 |
 
-The offset rows (offset_trimmed, its stretch row and done_clocks) and supply_current are judged by CI
-only. make mc gives the offset over 30 seeds at tt (below). The noise figure is an estimate from .noise
+supply_current at tt is 155.6 uA against 250 uA (107.4 uA analog, with the kit drivers of the logic
+outputs and the 5 uA of the trim reference's follower, plus 48.3 uA of kit-cell logic; signoff sim,
+schematic). The offset rows (offset_trimmed, its stretch row and done_clocks) are judged by CI only. make mc gives the offset over 30 seeds at tt (below). The noise figure is an estimate from .noise
 of the preamplifier with its latch load and of the latch at its input, referred to the comparator
 input, because ngspice has no periodic noise analysis and its devices are silent in transient. It sits
 close to its limit at ff_hot because the comparator's schematic no longer carries estimated wire loads,
@@ -60,14 +61,29 @@ capacitance with its parasitic:
 | corner | fit gain (adc run) | full scale, differential |
 |---|---|---|
 | tt | 1.029 | ±0.972 V |
-| ss_cold | FIT_SS | FS_SS |
+| ss_cold | 1.018 | ±0.982 V |
 | ff_hot | 1.038 | ±0.964 V |
 
-The gains come from the adc bench runs named above (signoff sim, schematic, one mismatch draw).
+The gains come from the adc bench runs named above (signoff sim, schematic, one mismatch draw); the
+ss_cold one is that of `make sim CORNER=ss TEMP=-40`, which repeated the ss_cold adc run's trim code
+37 and largest error 0.617 LSB.
 
 ### Offset over 30 seeds
 
-MC_SUMMARY
+`make mc` over its 30 seeds at tt (schematic, with this revision's benches; each seed runs the whole
+offset bench: cold start, reset 1 us after the supply ramp, calibration from 1 V between the top
+plates, then the offset after trim and, at code 32 with the half-step unit off, before it):
+
+| figure | value |
+|---|---|
+| offset before trim, mean and sigma | 1.89 mV, 5.34 mV |
+| offset before trim, range | -8.95 to 12.03 mV |
+| trim codes reached | 25 to 37 |
+| worst offset after trim | 0.971 mV (seed 26) |
+| seeds within 2 mV after trim | 30 of 30 |
+
+The offset before trim is read at code 32 with the half-step unit off, which is half a step (about
+0.9 mV at tt) away from the balance that the search starts from.
 
 ### Crossings
 
@@ -103,7 +119,7 @@ layout/comparator.tcl, which places the kit's Magic device generators and draws 
 preamplifier pair is eight interleaved fingers (A A B B B B A A) with dummies, its loads sit side by side
 between dummy resistors, the trim units form a 4 x 16 common-centroid core in a ring of dummies, and
 the StrongARM input pair is split into W = 1 fingers (A A B B, tail, B B A A) with dummies. The cell is
-about 191 x 66 um (9705 um2), most of it the trim array. doc/comparator_layout.png is written from the
+about 9820 um2 (comparator.area_um2 of the signoff run), most of it the trim array. doc/comparator_layout.png is written from the
 GDS by scripts/layout_png.py (`make layout-png`).
 
 `signoff run signoff/comparator.toml` finds zero DRC errors (the kit's KLayout deck and Magic's full
@@ -128,7 +144,7 @@ on an 8-core machine with other runs beside them, so a run alone is somewhat fas
 | kickback | 1.5 min |
 | sampler | 7 s |
 | tracking | 2.8 min |
-| supply, channel run then kit-cell logic run, tt only | SUPPLY_TIME |
+| supply, channel run then kit-cell logic run, tt only | 8.2 min in all |
 
 ## Sign-off
 
@@ -153,7 +169,7 @@ decision time on its extracted netlist) with the planted layout fault.
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | analog in | common mode 0.9 V, each side 0.4 to 1.4 V; full scale ±0.97 V differential at tt (see Results) |
+| INP, INN | analog in | common mode 0.9 V, each side 0.4 to 1.4 V; full scale ±0.97 V differential at tt, ±0.96 to ±0.98 V over the corners (see Results) |
 | VREFP, VREFN | analog in | 1.4 V and 0.4 V |
 | VCM | analog in | 0.9 V, comparator common mode and DAC mid level |
 | IBIAS | analog in | 10 uA pushed into the bias mirror |
@@ -165,7 +181,7 @@ decision time on its extracted netlist) with the planted layout fault.
 | TRIM[5:0] | out | trim code, for read-back |
 
 RST_N may be released 1 us after VDD and IBIAS are up. The trim units' bias line is driven by a
-source follower and settles within 0.03% by then at every corner. RST_N must be released synchronously
+source follower and settles within 0.03% by then at every corner and crossing (bias alone, outside CI). RST_N must be released synchronously
 to CLK, on a rising CLK edge, and at the same time at both channels, so that each channel's synchroniser
 frees it on the same CLKL edge (5 ns of setup and hold, against at most 1.49 ns of recovery of the kit
 flip-flop at ss_cold). Both channels then sample on the same edge for as long as they run.

@@ -11,9 +11,9 @@ vsupply vdd 0 pwl(0 0 200n {vdd})
 
 * CLOCK AND RESET
 * Reset is released 1 us after the supply ramp, 2 ns after a rising CLK edge.
-* The clock starts 200 ns before the release, which saves run time in the quiet start.
+* The clock starts 100 ns before the release, which saves run time in the quiet start.
 .param trelease=1.202u
-vclock clock_source 0 pulse(0 {vdd} 1.0u 100p 100p 4.9n 10n)
+vclock clock_source 0 pulse(0 {vdd} 1.1u 100p 100p 4.9n 10n)
 rclock clock_source clk 1k
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {vdd})
 
@@ -23,12 +23,12 @@ vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {vdd})
 * OFFSET TRACKING LOOPS
 * After calibration the converter runs on, and each DVALID pulse moves the
 * differential input vx towards the point where the sign decision flips, by a
-* step that halves every conversion. Seven conversions from 4 mV leave vx within
-* 63 uV of the trimmed offset. TRIM_MID then holds the trim at code 32, with the
-* half-step unit off as in every conversion, and eight conversions from 16 mV
-* find the untrimmed offset within 125 uV over +-32 mV. The loops are bench equipment.
+* step that halves every conversion. Six conversions from 4 mV leave vx within
+* 125 uV of the trimmed offset. TRIM_MID then holds the trim at code 32, with the
+* half-step unit off as in every conversion, and six conversions from 16 mV find
+* the untrimmed offset within 0.5 mV over +-31.5 mV. The loops are bench equipment.
 .param tconv=120n cloop=1p
-.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+6*tconv+9n}
+.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+5*tconv+9n}
 .param step_trimmed=4m step_untrimmed=16m
 bloop_trimmed 0 vx i = 'cloop*step_trimmed/10n * exp(-max(time-tfirst+5n, 0)*0.693147/tconv)
 + * (time < ttrimmed) * v(dvalid)/vdd * (1 - 2*v(d9)/vdd)'
@@ -42,7 +42,7 @@ einn inn_source 0 vol = 'vcm - v(vx)/2'
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-.tran 0.1n {ttrimmed+8*tconv+40n}
+.tran 0.1n {ttrimmed+6*tconv+40n}
 
 .control
 set num_threads=1
@@ -61,8 +61,8 @@ let tcode = tforce - 5n
 meas tran trim_code find trim at=$&tcode
 
 * AFTER TRIM
-* Seven loop updates after DONE, read 15 ns after the seventh
-meas tran tupdate when v(dvalid)=$&half rise=7 td=$&tdone
+* Six loop updates after DONE, read 15 ns after the sixth
+meas tran tupdate when v(dvalid)=$&half rise=6 td=$&tdone
 let tread = tupdate + 15n
 let early = tforce - tread
 meas tran vx_trimmed find v(vx) at=$&tread
@@ -70,20 +70,20 @@ let vos_signed_mv = vx_trimmed*1000
 let vos_mv = abs(vos_signed_mv)
 
 * BEFORE TRIM
-* Eight more updates at code 32, read 15 ns after the last
-meas tran tuntrimmed when v(dvalid)=$&half rise=8 td=$&tforce
+* Six more updates at code 32, read 15 ns after the last
+meas tran tuntrimmed when v(dvalid)=$&half rise=6 td=$&tforce
 let tread = tuntrimmed + 15n
 meas tran vx_untrimmed find v(vx) at=$&tread
 let vos_untrimmed_mv = vx_untrimmed*1000
 
 * The loops must have run in step with the conversions, and the untrimmed
 * offset must lie inside the second loop's reach
-if (abs(early) lt 4n) & (abs(vos_untrimmed_mv) lt 31.5)
+if (abs(early) lt 4n) & (abs(vos_untrimmed_mv) lt 31)
   print vos_signed_mv
   print vos_mv
   print vos_untrimmed_mv
 else
-  echo "offset bench: a loop fell out of step with DVALID, or the untrimmed offset lies beyond 31.5 mV, no figure printed"
+  echo "offset bench: a loop fell out of step with DVALID, or the untrimmed offset lies beyond 31 mV, no figure printed"
 end
 .endc
 

@@ -70,9 +70,11 @@ ss_cold one is that of `make sim CORNER=ss TEMP=-40`, which repeated the ss_cold
 
 ### Offset over 30 seeds
 
-`make mc` over its 30 seeds at tt (schematic, with this revision's benches; each seed runs the whole
-offset bench: cold start, reset 1 us after the supply ramp, calibration from 1 V between the top
-plates, then the offset after trim and, at code 32 with the half-step unit off, before it):
+`make mc` over its 30 seeds at tt (schematic). Each seed runs the whole offset bench: cold start, reset
+1 us after the supply ramp, calibration from 1 V between the top plates, then the offset after trim and,
+at code 32 with the half-step unit off, before it. This run was made before the bench's tracking loops
+were shortened to save CI time, with seven conversions after trim (63 uV) and eight before it
+(125 uV), where the bench now takes six of each (125 uV and 0.5 mV).
 
 | figure | value |
 |---|---|
@@ -132,19 +134,22 @@ redrawn (doc/design_failures.rst).
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times are those of single `signoff sim` runs of this revision
-on an 8-core machine with other runs beside them, so a run alone is somewhat faster.
+Each ngspice run is single-threaded. The times are wall-clock times of single runs inside the
+clean-clone CI run of the previous revision (226627d) on an 8-core machine, with up to eight runs side
+by side, which took 25.8 minutes and 159 CPU-minutes in all. The offset bench has since been shortened
+from fifteen conversions after calibration to twelve, and one sample then took 5.2 min with only one
+other run beside it (signoff sim at ff_hot).
 
-| bench | time a run |
-|---|---|
-| adc | 3.5 to 4 min (reset 1 us after the supply ramp) |
-| offset, each sample | about 4 min (calibration, then the offset after and before trim) |
-| decision | 0.9 min |
-| noise | 1 s |
-| kickback | 1.5 min |
-| sampler | 7 s |
-| tracking | 2.8 min |
-| supply, channel run then kit-cell logic run, tt only | 8.2 min in all |
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| adc | 4.0 min | 3.9 min | 3.9 min |
+| offset, each sample (fifteen conversions) | 7.0 min | 6.5 min | 6.2 min |
+| decision | | 1.1 min | |
+| noise | 1 s | 1 s | 1 s |
+| kickback | 1.5 min | 1.5 min | 1.4 min |
+| sampler | 6 s | 6 s | 6 s |
+| tracking | 2.7 min | 2.6 min | 2.7 min |
+| supply, channel run then kit-cell logic run | 7.5 min | | |
 
 ## Sign-off
 

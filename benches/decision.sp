@@ -82,9 +82,9 @@ xdacn topn dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 up8 up7 up6 up5 up4 up3 up2 up1 u
 .ic v(topp)=0.9005 v(topn)=0.8995
 
 * COMPARATOR, BIAS AND CLOCK BUFFER
-xbias ibias nbias ntrim vdd 0 bias
+xbias ibias nbias ntrim vcasc vdd 0 bias
 xclock clk latch_en clkl lclk vdd 0 clkbuf
-xcomp topp topn comp lclk sample cal t5 t4 t3 t2 t1 t0 nbias ntrim vdd 0 comparator
+xcomp topp topn comp lclk sample cal t5 t4 t3 t2 t1 t0 nbias ntrim vcasc vdd 0 comparator
 
 * LOGIC PIN LOADS
 cclkl_pins clkl 0 62f

@@ -64,9 +64,9 @@ xdacn topn dac_idle dac_idle dac_idle dac_idle dac_idle dac_idle dac_idle dac_id
 xcal topp topn vcm cal vdd 0 calswitch
 
 * COMPARATOR, BIAS AND CLOCK BUFFER
-xbias ibias nbias ntrim vdd 0 bias
+xbias ibias nbias ntrim vcasc vdd 0 bias
 xclock clk latch_en clkl lclk vdd 0 clkbuf
-xcomp topp topn comp lclk sample cal t5 t4 t3 t2 t1 t0 nbias ntrim vdd 0 comparator
+xcomp topp topn comp lclk sample cal t5 t4 t3 t2 t1 t0 nbias ntrim vcasc vdd 0 comparator
 
 * LOGIC PIN LOADS
 cclkl_pins clkl 0 62f

@@ -20,7 +20,7 @@
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 ibias_source vdd ibias {ibias}
-xbias ibias nbias ntrim vdd 0 bias
+xbias ibias nbias ntrim vcasc vdd 0 bias
 
 * COMPARATOR
 * Code 32 with CAL high balances the outputs; the differential input is one AC source on INP
@@ -30,7 +30,7 @@ vlclk lclk 0 0
 vsample sample 0 0
 vhigh high 0 {vdd}
 vlow low 0 0
-xcomp inp inn comp lclk sample high high low low low low low nbias ntrim vdd 0 comparator
+xcomp inp inn comp lclk sample high high low low low low low nbias ntrim vcasc vdd 0 comparator
 
 * LATCH ALONE
 * Evaluation starts with the drains of the input pair near VDD and the pair in saturation.

@@ -1,4 +1,4 @@
-.subckt bias IBIAS NBIAS NTRIM VDD VSS
+.subckt bias IBIAS NBIAS NTRIM VCASC VDD VSS
 
 * PREAMPLIFIER TAIL REFERENCE
 * Four 2.5 uA fingers, the same device as the 16 tail fingers and the trim sink.
@@ -42,4 +42,16 @@ xpull2 NTRIM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.
 * VSS: taken to VDD it lifted the node with the supply ramp and NTRIM overshot at ff_hot.
 xzero reference compensation VSS sky130_fd_pr__res_high_po_0p35 L=40
 xcompensation compensation VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
+
+* TRIM CASCODE GATES
+* 10 uA through twice the preamplifier load length puts VCASC about 0.3 V under VDD at
+* every corner, tracking the loads. That keeps the cascodes in saturation with their
+* sources 0.3 V or more above ground at ss_cold. The capacitor holds the line against
+* the cascodes' kick at each full-scale decision.
+xcascode_load VDD VCASC VSS sky130_fd_pr__res_high_po_0p35 L=31
+xcascode_sink1 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_sink2 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_sink3 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_sink4 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_hold VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 .ends bias

@@ -3,10 +3,10 @@
 .include strongarm.sp
 .include srlatch.sp
 
-.subckt comparator INP INN COMP LCLK SAMPLE CAL T5 T4 T3 T2 T1 T0 NBIAS NTRIM VDD VSS
+.subckt comparator INP INN COMP LCLK SAMPLE CAL T5 T4 T3 T2 T1 T0 NBIAS NTRIM VCASC VDD VSS
 
 xpreamp INP INN outp outn SAMPLE NBIAS VDD VSS preamp
-xtrim outp outn T5 T4 T3 T2 T1 T0 CAL NTRIM VDD VSS trimdac
+xtrim outp outn T5 T4 T3 T2 T1 T0 CAL NTRIM VCASC VDD VSS trimdac
 xlatch outp outn latch_p latch_n LCLK VDD VSS strongarm
 xhold latch_n latch_p q q_b VDD VSS srlatch
 

@@ -36,9 +36,7 @@ xsample_inv sample_b SAMPLE VDD VSS preamp_inv
 xshort OUTP sample_b OUTN VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * BAND LIMIT
-* 3.9 fF a side narrows the noise bandwidth, and the output pole stays under 0.4 ns at ss_cold
-xbandp OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25
-xbandn OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25
+* No capacitor is drawn, because the extracted wiring and the latch input already band-limit the outputs
 .ends preamp
 
 .subckt preamp_inv Y A VDD VSS

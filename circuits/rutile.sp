@@ -16,9 +16,9 @@ xdacn TOPN DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 U
 xcal TOPP TOPN VCM CAL VDD VSS calswitch
 
 * COMPARATOR
-xcomp TOPP TOPN COMP LCLK SAMPLE CAL T5 T4 T3 T2 T1 T0 NBIAS NTRIM VDD VSS comparator
+xcomp TOPP TOPN COMP LCLK SAMPLE CAL T5 T4 T3 T2 T1 T0 NBIAS NTRIM VCASC VDD VSS comparator
 
 * BIAS AND CLOCKS
-xbias IBIAS NBIAS NTRIM VDD VSS bias
+xbias IBIAS NBIAS NTRIM VCASC VDD VSS bias
 xclock CLK LATCH_EN CLKL LCLK VDD VSS clkbuf
 .ends rutile

@@ -83,9 +83,12 @@ proc track_y {channel track} {
 # DEVICES
 
 # One cell a device size, drawn by the kit's generator at its origin and placed by instance
-proc fet_cell {type w gate_side} {
+proc fet_cell {type w gate_side {l 0.15}} {
     global block
     set cell [string map {. p} "comparator_${type}_w${w}"]
+    if {$l != 0.15} {
+        set cell [string map {. p} "${cell}_l${l}"]
+    }
     if {[cellname list exists $cell] ne "0"} {
         return $cell
     }
@@ -93,7 +96,7 @@ proc fet_cell {type w gate_side} {
     load $cell -silent
     set params [sky130::sky130_fd_pr__${type}_defaults]
     dict set params w $w
-    dict set params l 0.15
+    dict set params l $l
     dict set params nf 1
     dict set params guard 0
     if {$gate_side eq "top"} {
@@ -109,8 +112,8 @@ proc fet_cell {type w gate_side} {
     return $cell
 }
 
-proc draw_fet {type x y w gate_side} {
-    set cell [fet_cell $type $w $gate_side]
+proc draw_fet {type x y w gate_side {l 0.15}} {
+    set cell [fet_cell $type $w $gate_side $l]
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
@@ -122,6 +125,7 @@ proc band_begin {cell columns} {
     set block(cell) $cell
     set block(width) [expr {$columns * $band(pitch)}]
     set block(nets) {}
+    set block(links) {}
 }
 
 proc add_point {channel net x} {
@@ -133,11 +137,13 @@ proc add_point {channel net x} {
 }
 
 # A device is one finger: left strip, gate, right strip
-proc nmos {column w left gate right} {
+# A longer channel moves the strips out by half the extra length
+proc nmos {column w left gate right {l 0.15}} {
     global band block
     set x [column_x $column]
     set y $band(nrow)
-    draw_fet nfet_01v8 $x $y $w top
+    draw_fet nfet_01v8 $x $y $w top $l
+    set sd_x [expr {$band(sd_x) + ($l - 0.15) / 2.0}]
     set diff_top [expr {$y + $band(ndiff_y) + $w / 2.0}]
     set diff_mid [expr {$y + $band(ndiff_y)}]
     set pad_bottom [expr {$diff_top + 0.16}]
@@ -152,7 +158,7 @@ proc nmos {column w left gate right} {
     }
 
     foreach net [list $left $right] side {-1 1} {
-        set sx [expr {$x + $side * $band(sd_x)}]
+        set sx [expr {$x + $side * $sd_x}]
         if {$net eq "VSS"} {
             vwire metal1 $sx $band(vss) [expr {$diff_mid + 0.1}] 0.23
         } else {
@@ -203,6 +209,13 @@ proc edge {channel net side} {
     } else {
         add_point $channel $net $block(width)
     }
+}
+
+# A drop runs the net's track up or down to the band edge on metal4, at x
+proc drop {channel net x side} {
+    global block
+    add_point $channel $net $x
+    lappend block(drops) [list $channel $net $x $side]
 }
 
 proc pin_track {channel net track} {
@@ -317,6 +330,21 @@ proc band_end {} {
         vwire metal2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     }
 
+    # Drops
+    set top [expr {$band(channel,p) + $band(track) * $band(tracks)}]
+    if {[info exists block(drops)]} {
+        foreach item $block(drops) {
+            lassign $item channel net x side
+            set ty [track_y $channel $block(track,$channel,$net)]
+            matched_via3 $x $ty
+            if {$side eq "top"} {
+                vwire metal4 $x $ty $top 0.38
+            } else {
+                vwire metal4 $x 0.0 $ty 0.38
+            }
+        }
+    }
+
     # Tracks
     foreach channel {n g p} {
         foreach net $block(nets) {
@@ -356,98 +384,179 @@ proc remember_tracks {} {
     }
 }
 
+# A track can be run past its last connection, so that two matched nets carry equal lengths
+proc reach {channel net x} {
+    add_point $channel $net $x
+}
+
+# Metal3 on a free track, tied up to the VDD rail at x
+proc vdd_shield {channel track x0 x1 x} {
+    global band
+    set y [track_y $channel $track]
+    hwire metal3 $y $x0 $x1
+    via2 $x $y
+    vwire metal2 $x $y [expr {$band(vdd) + 0.16}]
+    via1 $x $band(vdd)
+}
+
+# Metal3 on a free track, tied down to the VSS rail at each x of ties
+proc vss_shield {channel track x0 x1 ties} {
+    global band
+    set y [track_y $channel $track]
+    hwire metal3 $y $x0 $x1
+    foreach x $ties {
+        via2 $x $y
+        vwire metal2 $x $y [expr {$band(vss) + 0.16}]
+        via1 $x $band(vss)
+    }
+}
+
 # STRONGARM
-# The input pair is split into W = 1 fingers in the order A A B B (tail) B B A A, so both
-# sides share one centroid, and dummies flank the pair. The two halves mirror about the
-# tail, and each side's nodes take the mirror-image gap for their links.
+# The band mirrors about its centre with the two sides swapped. Each half of the input
+# pair sits between dummies, in the order A B B A (tail) B A A B, so both inputs share one
+# centroid. The reset devices sit over the tail and its dummies, and the cross-coupled PMOS
+# over their NMOS, so no column puts two different gate nets on the gate channel and the
+# track order is free. LCLK then runs between the inputs over the middle of the band only,
+# and leaves by a drop at the centre.
 proc draw_comparator_strongarm {} {
+    global band block
     band_begin comparator_strongarm 16
 
     # NMOS row
-    nmos 0 1 VSS VSS VSS
-    nmos 1 1 OUTN OUTP xn
-    nmos 2 1 VSS VSS VSS
-    nmos 3 1 xn INP tail
-    nmos 4 1 tail INP xn
-    nmos 5 1 xp INN tail
-    nmos 6 1 tail INN xp
-    nmos 7 1 VSS LCLK tail
-    nmos 8 1 tail LCLK VSS
-    nmos 9 1 xp INN tail
-    nmos 10 1 tail INN xp
+    nmos 0 1 OUTN OUTP xn
+    nmos 1 1 VSS VSS VSS
+    nmos 2 1 xn INP tail
+    nmos 3 1 xp INN tail
+    nmos 4 1 tail INN xp
+    nmos 5 1 tail INP xn
+    nmos 6 1 VSS VSS VSS
+    nmos 7 1 tail LCLK VSS
+    nmos 8 1 VSS LCLK tail
+    nmos 9 1 VSS VSS VSS
+    nmos 10 1 xp INN tail
     nmos 11 1 xn INP tail
     nmos 12 1 tail INP xn
-    nmos 13 1 VSS VSS VSS
-    nmos 14 1 xp OUTN OUTP
-    nmos 15 1 VSS VSS VSS
+    nmos 13 1 tail INN xp
+    nmos 14 1 VSS VSS VSS
+    nmos 15 1 xp OUTN OUTP
 
-    # PMOS row: reset devices outside, cross-coupled pair inside
-    pmos 5 0.42 xn LCLK VDD
+    # PMOS row
+    pmos 0 1 OUTN OUTP VDD
     pmos 6 0.42 OUTN LCLK VDD
-    pmos 7 1 OUTN OUTP VDD
-    pmos 8 1 VDD OUTN OUTP
+    pmos 7 0.42 xn LCLK VDD
+    pmos 8 0.42 VDD LCLK xp
     pmos 9 0.42 VDD LCLK OUTP
-    pmos 10 0.42 VDD LCLK xp
+    pmos 15 1 VDD OUTN OUTP
 
-    link xn 4
-    link OUTN 6
-    link OUTP 8
-    link xp 10
+    link OUTN 0
+    link xn 6
+    link xp 8
+    link OUTP 14
 
-    # Gate tracks from the bottom: input pair, clock, then the outputs, so that no NMOS gate
-    # stub climbs past the PMOS gate stub of its column
-    pin_track g INP 0
-    pin_track g INN 1
+    # Gate tracks
+    # Each input lies between its own output and LCLK. The inputs are two tracks apart
+    # because the preamplifier outputs meet them with a short jog.
+    pin_track g OUTP 0
+    pin_track g INP 1
     pin_track g LCLK 2
-    pin_track g OUTP 3
+    pin_track g INN 3
     pin_track g OUTN 4
     edge g INP left
     edge g INN left
-    edge g LCLK left
     edge g OUTP right
     edge g OUTN right
+    reach g OUTN [column_x 0]
+    drop g LCLK [expr {8 * $band(pitch)}] top
+
+    # Node tracks
+    # xn and xp sit side by side between two VSS shields, with the tail on the top
+    # track. Each then sees the tail only where its own stubs cross it, the same count a
+    # side, and both face VSS across one track.
+    pin_track n tail 5
+    pin_track n xp 3
+    pin_track n xn 2
+    pin_track n OUTN 0
+    pin_track n OUTP 0
     band_end
+
+    # Inputs shield, LCLK drop
+    # VDD takes the LCLK track on either side of LCLK, so the inputs never face each
+    # other. The drop's metal4 reaches down over the lower tracks too, so that it crosses
+    # both inputs and both outputs.
+    set y [track_y g $block(track,g,LCLK)]
+    lassign $block(span,g,LCLK) x0 x1
+    vdd_shield g 2 0.3 [expr {$x0 - 0.4}] [gap_x 2]
+    vdd_shield g 2 [expr {$x1 + 0.4}] [expr {$block(width) - 0.3}] [gap_x 12]
+    set stub_end [expr {$band(nrow) + $band(ndiff_y) + 0.5 + 0.32}]
+    foreach gap {2 12} {
+        vwire metal2 [gap_x $gap] $stub_end $y
+    }
+    vwire metal4 [expr {8 * $band(pitch)}] [expr {[track_y g 0] - 0.2}] $y 0.38
+
+    # Node channel shields
+    set ties [list [gap_x 1] [gap_x 13]]
+    vss_shield n 1 0.3 [expr {$block(width) - 0.3}] $ties
+    vss_shield n 4 0.3 [expr {$block(width) - 0.3}] $ties
+
+    # LCLK stubs over the end dummies
+    # Four PMOS reset gates reach LCLK across OUTN and INN but only two tail gates cross
+    # OUTP and INP. Two open metal2 stubs over the dummies at columns 6 and 9 even the count.
+    foreach column {6 9} {
+        set x [column_x $column]
+        via2 $x $y
+        vwire metal2 $x $stub_end $y
+    }
     remember_tracks
 }
 
 # SR LATCH
-# The set half mirrors the reset half, with the input inverters in the middle so that the
-# StrongARM outputs see equal wiring.
+# The band mirrors about its middle with the set and reset sides swapped, inverters at the
+# ends and the NAND pair in the middle. SB and RB sit on tracks 4 and 0, where the
+# StrongARM outputs arrive, and both run the full width, so each input crosses the same
+# stubs and meets its own inverter output at the same distance. Q and QB cannot mirror
+# because QB leaves on the top track for the buffer.
 proc draw_comparator_srlatch {} {
     band_begin comparator_srlatch 8
 
-    # Set NAND, set buffers
-    nmos 0 0.84 VSS QB mid_s
-    pmos 0 0.84 VDD QB Q
-    nmos 1 0.84 mid_s set_b2 Q
-    pmos 1 0.84 Q set_b2 VDD
-    nmos 2 0.42 set_b2 set_b1 VSS
-    pmos 2 0.84 set_b2 set_b1 VDD
-    nmos 3 0.42 set_b1 SB VSS
-    pmos 3 0.84 set_b1 SB VDD
+    # Set side
+    nmos 0 0.42 VSS SB set_b1
+    pmos 0 0.84 VDD SB set_b1
+    nmos 1 0.42 VSS set_b1 set_b2
+    pmos 1 0.84 VDD set_b1 set_b2
+    nmos 2 0.84 Q set_b2 mid_s
+    pmos 2 0.84 VDD set_b2 Q
+    nmos 3 0.84 mid_s QB VSS
+    pmos 3 0.84 Q QB VDD
 
-    # Reset buffers, reset NAND
-    nmos 4 0.42 VSS RB reset_b1
-    pmos 4 0.84 VDD RB reset_b1
-    nmos 5 0.42 VSS reset_b1 reset_b2
-    pmos 5 0.84 VDD reset_b1 reset_b2
-    nmos 6 0.84 QB reset_b2 mid_r
-    pmos 6 0.84 VDD reset_b2 QB
-    nmos 7 0.84 mid_r Q VSS
-    pmos 7 0.84 QB Q VDD
+    # Reset side
+    nmos 4 0.84 VSS Q mid_r
+    pmos 4 0.84 VDD Q QB
+    nmos 5 0.84 mid_r reset_b2 QB
+    pmos 5 0.84 QB reset_b2 VDD
+    nmos 6 0.42 reset_b2 reset_b1 VSS
+    pmos 6 0.84 reset_b2 reset_b1 VDD
+    nmos 7 0.42 reset_b1 RB VSS
+    pmos 7 0.84 reset_b1 RB VDD
 
-    link Q 0
+    link set_b1 0
     link set_b2 1
-    link set_b1 2
-    link reset_b1 4
+    link Q 2
+    link QB 4
     link reset_b2 5
-    link QB 6
+    link reset_b1 6
 
+    # Gate tracks, mirrored about track 2
+    pin_track g RB 0
+    pin_track g reset_b2 1
+    pin_track g set_b1 2
+    pin_track g Q 2
+    pin_track g reset_b1 2
+    pin_track g set_b2 3
     pin_track g SB 4
-    pin_track g RB 3
     pin_track g QB 5
     edge g SB left
     edge g RB left
+    reach g SB [column_x 7]
     edge g QB right
     band_end
     remember_tracks
@@ -462,6 +571,85 @@ proc draw_comparator_buffer {} {
     pin_track g QB 5
     edge g QB left
     edge n COMP right
+    band_end
+    remember_tracks
+}
+
+# TRIM DAC SWITCHES
+# Two bands, the OUTN switches with the inverters above the preamplifier's midline and
+# the OUTP switches in a band turned over below it, so that the two output tracks run
+# 8 um apart and never side by side. Each group's switches share one column, and its
+# cascode stands beside them in the lower band. The unit array's group line rises to the
+# cascode on metal4, the cascode's drain joins both switches on another metal4 line, and
+# the trim bit drops from the top through both bands. The half-step unit goes to OUTN or
+# to VDD, both in the upper band, through its cascode in the lower band.
+# x of the metal4 line that joins a group's cascode drain to both switches
+proc trimswitch_node {index} {
+    return [expr {$index == 6 ? [gap_x 13] : [column_x [expr {2 * $index + 1}]]}]
+}
+
+proc draw_comparator_switch_n {} {
+    global band block
+    set groups {g32 g16 g8 g4 g2 g1 half}
+    set inputs {T5 T4 T3 T2 T1 T0 CAL}
+    band_begin comparator_switch_n 16
+
+    foreach group $groups input $inputs {
+        set index [lsearch $groups $group]
+        set c [expr {2 * $index}]
+        nmos $c 0.42 VSS $input tb_$group
+        pmos $c 0.84 VDD $input tb_$group
+        if {$group eq "half"} {
+            nmos 13 0.42 OUTN $input s_$group
+            nmos 14 0.42 s_$group tb_$group VDD
+        } else {
+            nmos [expr {$c + 1}] 0.42 OUTN tb_$group s_$group
+        }
+        link tb_$group $c
+        drop g $input [expr {[column_x $c] + 0.45}] top
+        add_point n s_$group [trimswitch_node $index]
+        add_point n s_$group [expr {[trimswitch_node $index] - 0.3}]
+        pin_track n s_$group 3
+        pin_track n tb_$group 2
+    }
+    set vdd_x [gap_x 14]
+    add_point n VDD $vdd_x
+    pin_track n VDD 1
+    pin_track n OUTN 5
+    edge n OUTN left
+    edge n OUTN right
+    band_end
+    remember_tracks
+
+    # The half-step switch drains into VDD through the lower channel
+    set y [track_y n $block(track,n,VDD)]
+    via2 $vdd_x $y
+    vwire metal2 $vdd_x $y $band(vdd)
+    via1 $vdd_x $band(vdd)
+}
+
+proc draw_comparator_switch_p {} {
+    set groups {g32 g16 g8 g4 g2 g1 half}
+    set inputs {T5 T4 T3 T2 T1 T0}
+    band_begin comparator_switch_p 16
+    foreach group $groups {
+        set index [lsearch $groups $group]
+        set c [expr {2 * $index}]
+        nmos $c 0.84 units_$group VCASC s_$group 0.5
+        add_point n units_$group [expr {[gap_x [expr {$c - 1}]] - 0.15}]
+        add_point n s_$group [trimswitch_node $index]
+        pin_track n s_$group 3
+        pin_track n units_$group 1
+        if {$group ne "half"} {
+            set input [lindex $inputs $index]
+            nmos [expr {$c + 1}] 0.42 s_$group $input OUTP
+            add_point g $input [expr {[column_x $c] + 0.45}]
+        }
+    }
+    pin_track n OUTP 5
+    edge n OUTP left
+    edge n OUTP right
+    edge g VCASC left
     band_end
     remember_tracks
 }
@@ -575,28 +763,27 @@ proc matched_port {name index layer x1 y1 x2 y2} {
 }
 
 # PREAMPLIFIER
-# Origin 0 0, size 18.9 x 25.0 um. Ports, all on metal2 except the rails:
-#   INP      left edge, y 7.26 to 7.52
-#   INN      left edge, y 4.58 to 4.84
+# Origin 0 0, size 20.65 x 25.0 um. Ports, all on metal2 except the rails:
+#   INP      left edge, y 7.72 to 7.98
+#   INN      left edge, y 4.42 to 4.68
 #   NBIAS    left edge, y 2.345 to 2.605
 #   SAMPLE   left edge, y 18.87 to 19.13
-#   OUTN     right edge, y 6.52 to 6.78
-#   OUTP     right edge, y 5.32 to 5.58
+#   OUTN     right edge, y 6.82 to 7.08
+#   OUTP     right edge, y 5.02 to 5.28
 #   VDD      metal1 rail along the top, y 24.52 to 25.0
 #   VSS      metal1 rail along the bottom, y 0 to 0.48
 proc draw_comparator_preamp {} {
-    set width 18.9
+    set width 20.65
     set height 25.0
     set center 7.0
     set tail_a 1.7
     set tail_b 3.25
+    set pair_x 8.5
     set pair 6.05
-    set ring_top 8.05
-    set resistor_x 16.3
+    set ring_top 8.35
+    set short_x 14.8
+    set resistor_x 18.4
     set resistor_y 14.25
-    set riser_p 13.3
-    set riser_n 14.5
-    set tail_riser 12.6
 
     matched_cell comparator_preamp
 
@@ -624,8 +811,7 @@ proc draw_comparator_preamp {} {
         }
         matched_rect metal2 0.66 [expr {$vss_y - 0.13}] [expr {$center + 5.32}] [expr {$vss_y + 0.13}]
         matched_via1 0.805 $vss_y
-        matched_rect metal2 [expr {$center - 4.0}] [expr {$tail_y - 0.13}] [expr {$tail_riser + 0.185}] [expr {$tail_y + 0.13}]
-        matched_via2 $tail_riser $tail_y
+        matched_rect metal2 [expr {$center - 4.0}] [expr {$tail_y - 0.13}] [expr {$center + 4.03}] [expr {$tail_y + 0.13}]
     }
     matched_via1 [expr {$center - 4.515}] $bar_y
     matched_rect metal2 0 [expr {$bar_y - 0.13}] [expr {$center - 4.355}] [expr {$bar_y + 0.13}]
@@ -633,45 +819,83 @@ proc draw_comparator_preamp {} {
     # INPUT PAIR
     # ABBA on one diffusion: fingers 0, 1, 6 and 7 are INP, 2 to 5 are INN, so both
     # drains have two inner columns. INP gates are joined at the top, INN at the bottom.
-    matched_device pair sky130_fd_pr__nfet_01v8_lvt $center $pair [dict create w 2.125 l 0.35 nf 8 guard 0]
+    # Only the tail columns keep a short metal1 strip, and each drain column has a single
+    # contact where its output line passes, to keep metal1 off the outputs.
+    matched_device pair sky130_fd_pr__nfet_01v8_lvt $pair_x $pair \
+        [dict create w 2.125 l 0.35 nf 8 guard 0 viasrc 0 viadrn 30]
     foreach side {-1 1} {
-        set x [expr {$center + $side * 3.5}]
+        set x [expr {$pair_x + $side * 3.5}]
         matched_device [expr {$side < 0 ? "pair_dummy_left" : "pair_dummy_right"}] \
             sky130_fd_pr__nfet_01v8_lvt $x $pair [dict create w 2.125 l 0.35 nf 1 guard 0]
         matched_rect metal1 [expr {$x - 0.435}] [expr {$pair - 1.455}] [expr {$x + 0.435}] [expr {$pair + 1.455}]
     }
-    matched_rect metal1 0.66 [expr {$pair - 0.15}] [expr {$center - 3.0}] [expr {$pair + 0.15}]
-    matched_rect metal1 [expr {$center + 3.0}] [expr {$pair - 0.15}] 13.25 [expr {$pair + 0.15}]
+    matched_rect metal1 0.66 [expr {$pair - 0.15}] [expr {$pair_x - 3.0}] [expr {$pair + 0.15}]
+    matched_rect metal1 [expr {$pair_x + 3.0}] [expr {$pair - 0.15}] 13.25 [expr {$pair + 0.15}]
 
-    set outn_y [expr {$pair + 0.6}]
-    set outp_y [expr {$pair - 0.6}]
-    for {set k 0} {$k <= 8} {incr k} {
-        set x [expr {$center + ($k - 4) * 0.64}]
-        switch $k {
-            1 - 7 {matched_via1 $x $outn_y}
-            3 - 5 {matched_via1 $x $outp_y}
-            default {matched_via1 $x $pair}
-        }
-    }
-    matched_rect metal2 [expr {$center - 2.72}] [expr {$pair - 0.13}] [expr {$tail_riser + 0.185}] [expr {$pair + 0.13}]
-    matched_via2 $tail_riser $pair
-    matched_rect metal3 [expr {$tail_riser - 0.165}] [expr {$tail_a + 0.035}] [expr {$tail_riser + 0.165}] [expr {$pair + 0.165}]
-
-    set inp_y [expr {$pair + 1.34}]
-    set inn_y [expr {$pair - 1.34}]
+    set inp_y [expr {$pair + 1.8}]
+    set inn_y [expr {$pair - 1.5}]
     foreach side {-1 1} {
         foreach first {0 6} {
-            set x0 [expr {$center + ($first - 3.5) * 0.64}]
+            set x0 [expr {$pair_x + ($first - 3.5) * 0.64}]
             matched_rect metal1 [expr {$x0 - 0.155}] [expr {$pair + $side * 1.21}] [expr {$x0 + 0.795}] [expr {$pair + $side * 1.47}]
         }
-        matched_rect metal1 [expr {$center - 1.115}] [expr {$pair + $side * 1.21}] [expr {$center + 1.115}] [expr {$pair + $side * 1.47}]
+        matched_rect metal1 [expr {$pair_x - 1.115}] [expr {$pair + $side * 1.21}] [expr {$pair_x + 1.115}] [expr {$pair + $side * 1.47}]
     }
-    matched_via1 [expr {$center - 1.92}] $inp_y x
-    matched_via1 [expr {$center + 1.92}] $inp_y x
-    matched_via1 $center $inn_y x
-    set input_end [expr {$center + 2.08}]
-    matched_rect metal2 0 [expr {$inp_y - 0.13}] $input_end [expr {$inp_y + 0.13}]
-    matched_rect metal2 0 [expr {$inn_y - 0.13}] $input_end [expr {$inn_y + 0.13}]
+    foreach x [list [expr {$pair_x - 1.92}] [expr {$pair_x + 1.92}]] {
+        matched_rect metal1 [expr {$x - 0.13}] [expr {$pair + 1.3}] [expr {$x + 0.13}] $inp_y
+        matched_via1 $x $inp_y x
+    }
+    matched_via1 $pair_x $inn_y x
+    matched_rect metal2 0 [expr {$inp_y - 0.13}] [expr {$pair_x + 2.08}] [expr {$inp_y + 0.13}]
+    matched_rect metal2 0 [expr {$inn_y - 0.13}] [expr {$pair_x + 0.16}] [expr {$inn_y + 0.13}]
+
+    # TAIL NODE
+    # The tail columns are joined on metal3 over the pair and drop to the tail rows
+    # left of the drains, so that no tail wiring runs beside an output line.
+    set riser_x [expr {$pair_x - 2.56}]
+    for {set k 0} {$k <= 8} {incr k 2} {
+        set x [expr {$pair_x + ($k - 4) * 0.64}]
+        matched_via1 $x $pair
+        matched_via2 $x $pair
+    }
+    matched_rect metal3 [expr {$riser_x - 0.165}] [expr {$pair - 0.165}] [expr {$pair_x + 2.725}] [expr {$pair + 0.165}]
+    matched_rect metal3 [expr {$riser_x - 0.165}] [expr {$bar_y - 0.165}] [expr {$riser_x + 0.165}] [expr {$pair + 0.165}]
+    matched_via2 $riser_x $bar_y y
+    matched_rect metal2 [expr {$riser_x - 0.13}] [expr {$tail_a + 0.07}] [expr {$riser_x + 0.13}] [expr {$tail_b - 0.07}]
+
+    # OUTPUT LINES
+    # OUTN leaves the upper ends of its drain columns and OUTP the lower ends, and both
+    # run straight to the right edge past the short and the loads. OUTN must stay above
+    # OUTP, because the top level runs OUTN's metal3 across the OUTP column. The 1.8 um
+    # between them puts the top level's via2 pads on each column either overlapping or
+    # a full spacing apart, never in between.
+    set outn_y [expr {$pair + 0.9}]
+    set outp_y [expr {$pair - 0.9}]
+    foreach k {1 3 5 7} {
+        set x [expr {$pair_x + ($k - 4) * 0.64}]
+        set y [expr {$k == 1 || $k == 7 ? $outn_y : $outp_y}]
+        matched_mcon $x $y
+        matched_via1 $x $y
+    }
+    matched_rect metal2 [expr {$pair_x - 0.8}] [expr {$outp_y - 0.13}] $width [expr {$outp_y + 0.13}]
+    matched_rect metal2 [expr {$pair_x - 2.08}] [expr {$outn_y - 0.13}] $width [expr {$outn_y + 0.13}]
+
+    # OUTPUT SHORT
+    # Centred on the output lines, source under OUTP and drain under OUTN. The strips are
+    # left as li with one contact each, because full metal1 strips 0.21 um apart added
+    # 0.26 fF between the outputs. The li adds roughly 40 Ohm a side to the 1 kOhm switch.
+    set short_y [expr {$pair + 0.18}]
+    matched_device short sky130_fd_pr__pfet_01v8 $short_x $short_y \
+        [dict create w 6 l 0.15 nf 1 guard 1 topc 1 botc 0 viasrc 0 viadrn 0]
+    foreach x [list [expr {$short_x - 0.22}] [expr {$short_x + 0.22}]] y [list $outp_y $outn_y] {
+        matched_mcon $x $y
+        matched_via1 $x $y
+    }
+    set gate_y [expr {$short_y + 3.14}]
+    matched_via1 $short_x $gate_y
+    set well_x [expr {$short_x + 0.5}]
+    matched_mcon $well_x [expr {$short_y + 3.655}]
+    matched_rect metal1 [expr {$well_x - 0.145}] [expr {$short_y + 3.655}] [expr {$well_x + 0.145}] [expr {$height - 0.2}]
 
     # LOADS
     # Four resistors side by side, the outer two dummies with both ends on the guard ring.
@@ -694,49 +918,8 @@ proc draw_comparator_preamp {} {
     }
     matched_mcon [expr {$resistor_x - 1.9}] $ring_low
     matched_rect metal1 [expr {$resistor_x - 2.045}] 0.2 [expr {$resistor_x - 1.755}] $ring_low
-
-    # OUTPUTS
-    matched_rect metal2 [expr {$center - 2.08}] [expr {$outn_y - 0.13}] $width [expr {$outn_y + 0.13}]
-    matched_rect metal2 [expr {$center - 2.08}] [expr {$outp_y - 0.13}] $width [expr {$outp_y + 0.13}]
-    matched_via1 [expr {$resistor_x + 0.415}] $outn_y
     matched_via1 [expr {$resistor_x - 0.415}] $outp_y
-    matched_via2 $riser_p $outp_y
-    matched_via2 $riser_n $outn_y
-
-    # BAND-LIMIT CAPACITORS
-    # Turned over so that the top plate leaves towards the risers. Both bottom
-    # plates are joined and reach the tap ring through one via stack.
-    set cap_x 10.3
-    set cap_p 8.65
-    set cap_n 10.85
-    set cap_params [dict create w 1.25 l 1.25 wmin 1.0 lmin 1.0]
-    matched_device band_p sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_p $cap_params 180
-    matched_device band_n sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_n $cap_params 180
-    matched_rect metal3 [expr {$cap_x - 1.555}] [expr {$cap_p + 0.8}] [expr {$cap_x + 1.555}] [expr {$cap_n - 0.8}]
-    matched_via2 [expr {$cap_x - 0.7}] $ring_top
-    matched_via1 [expr {$cap_x - 0.7}] $ring_top
-    foreach {y riser} [list $cap_p $riser_p $cap_n $riser_n] {
-        matched_rect metal4 [expr {$cap_x + 0.73}] [expr {$y - 0.2}] [expr {$riser + 0.19}] [expr {$y + 0.2}]
-        matched_via3 $riser $y
-    }
-
-    # OUTPUT SHORT
-    set short_x 10.5
-    set short_y 16.0
-    matched_device short sky130_fd_pr__pfet_01v8 $short_x $short_y [dict create w 6 l 0.15 nf 1 guard 1]
-    set short_p [expr {$short_y - 1.0}]
-    set short_n [expr {$short_y + 1.0}]
-    matched_via1 [expr {$short_x - 0.22}] $short_p
-    matched_via1 [expr {$short_x + 0.22}] $short_n
-    matched_rect metal2 [expr {$short_x - 0.38}] [expr {$short_p - 0.13}] [expr {$riser_p + 0.185}] [expr {$short_p + 0.13}]
-    matched_rect metal2 [expr {$short_x + 0.06}] [expr {$short_n - 0.13}] [expr {$riser_n + 0.185}] [expr {$short_n + 0.13}]
-    matched_via2 $riser_p $short_p
-    matched_via2 $riser_n $short_n
-    matched_rect metal3 [expr {$riser_p - 0.165}] [expr {$outp_y - 0.165}] [expr {$riser_p + 0.165}] [expr {$short_p + 0.165}]
-    matched_rect metal3 [expr {$riser_n - 0.165}] [expr {$outn_y - 0.165}] [expr {$riser_n + 0.165}] [expr {$short_n + 0.165}]
-    matched_rect metal1 [expr {$short_x - 0.145}] [expr {$short_y + 3.205}] [expr {$short_x + 0.145}] [expr {$short_y + 3.53}]
-    matched_mcon $short_x [expr {$short_y + 3.83}]
-    matched_rect metal1 [expr {$short_x - 0.145}] [expr {$short_y + 3.83}] [expr {$short_x + 0.145}] [expr {$height - 0.2}]
+    matched_via1 [expr {$resistor_x + 0.415}] $outn_y
 
     # SAMPLE INVERTER
     set inverter_x 4.0
@@ -764,10 +947,8 @@ proc draw_comparator_preamp {} {
     matched_via1 $drain_x $inverter_n
     matched_via1 $drain_x $inverter_p
     matched_rect metal2 [expr {$drain_x - 0.13}] $inverter_n [expr {$drain_x + 0.13}] $inverter_p
-    set gate_y [expr {$short_y - 3.32}]
     matched_rect metal2 [expr {$drain_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$drain_x + 0.13}] $inverter_n
     matched_rect metal2 [expr {$drain_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$short_x + 0.16}] [expr {$gate_y + 0.13}]
-    matched_via1 $short_x $gate_y
 
     # PORTS
     matched_port INP 1 metal2 0 [expr {$inp_y - 0.13}] 0.5 [expr {$inp_y + 0.13}]
@@ -811,17 +992,13 @@ proc trimdac_unit_group {column row} {
     }
 }
 
-# Origin 0 0, size 106.1 x 42.3 um. Ports:
-#   T5 T4 T3 T2 T1 T0 CAL   metal2, bottom edge, y 0 to 0.5, 0.26 wide centred on
-#                           x 38.0 47.2 56.4 65.6 74.8 84.0 93.2
+# Origin 0 0, size 103.4 x 42.3 um, the array from y 8.1 up. Ports:
 #   NTRIM    metal2, left edge, y 12.355 to 12.615
-#   OUTP     metal4, top edge, x 103.45 to 103.75
-#   OUTN     metal4, top edge, x 105.45 to 105.75
-#   VDD      metal1 rail along the bottom, y 0 to 0.48
 #   VSS      metal1 rail along the top, y 41.82 to 42.3
-# VSS is on top so that the cell can sit under the preamplifier, VSS facing VSS.
-proc draw_comparator_trimdac {} {
-    set width 106.1
+# Each group's node rises on metal3 to the top edge at the x that columns gives
+# it, where the steering switch band above takes it.
+proc draw_comparator_trimdac {columns} {
+    set width 103.4
     set height 42.3
     set pairs {19.135 52.275 85.415}
     set strap 8.3
@@ -831,21 +1008,10 @@ proc draw_comparator_trimdac {} {
     set ntrim_line 2.0
     set track_start 2.5
     set track_end 102.0
-    set slices {g32 g16 g8 g4 g2 g1 half}
-    set inputs {T5 T4 T3 T2 T1 T0 CAL}
-    set pmos_y 2.2
-    set nmos_y 5.6
-    set gate_y 4.1
-    set source_y 7.3
-    set outn_y 8.0
-    set outp_y 9.9
-    set outp_x 103.6
-    set outn_x 105.6
 
     matched_cell comparator_trimdac
 
-    # RAILS AND TAP RING
-    matched_rect metal1 0 0 $width 0.48
+    # RAIL AND TAP RING
     matched_rect metal1 0 [expr {$height - 0.48}] $width $height
     # The ring stops below the top rail, so that no contact splits the rail and
     # the VSS label covers all of it.
@@ -860,10 +1026,7 @@ proc draw_comparator_trimdac {} {
     # Pairs of units share their source column. Even rows are turned over so
     # that two rows face each other across a routing channel, and odd rows
     # share their gate contacts with the row above.
-    set group_line_x [dict create]
-    for {set i 0} {$i < 7} {incr i} {
-        dict set group_line_x [lindex $slices $i] [expr {38.0 + 9.2 * $i + 5.75}]
-    }
+    set group_line_x $columns
     set unit_params [dict create w 1 l 16 nf 2 guard 0 botc 0]
     for {set row 0} {$row < 18} {incr row} {
         set channel [expr {$channel0 + $pitch * ($row / 2)}]
@@ -947,95 +1110,14 @@ proc draw_comparator_trimdac {} {
         [expr {$channel0 + 7 * $pitch + 1.945}]
     matched_rect metal2 0 [expr {$ntrim_low - 0.13}] $ntrim_line [expr {$ntrim_low + 0.13}]
 
-    # STEERING SWITCHES
-    # Each slice holds the two inverters and the switch pair of one group, in
-    # the order inverter, OUTN switch, inverter, OUTP switch. The half-step
-    # slice steers into OUTN or VDD instead.
-    set nmos_params [dict create w 0.42 l 0.15 nf 1 guard 1]
-    set pmos_params [dict create w 0.84 l 0.15 nf 1 guard 1]
-    for {set i 0} {$i < 7} {incr i} {
-        set group [lindex $slices $i]
-        set x0 [expr {38.0 + 9.2 * $i}]
-        set x1 [expr {$x0 + 1.15}]
-        set x2 [expr {$x0 + 3.45}]
-        set x3 [expr {$x0 + 5.75}]
-        set x4 [expr {$x0 + 8.05}]
-
-        foreach x [list $x1 $x3] name {first second} {
-            matched_device ${group}_${name}_p sky130_fd_pr__pfet_01v8 $x $pmos_y $pmos_params
-            matched_device ${group}_${name}_n sky130_fd_pr__nfet_01v8 $x $nmos_y $nmos_params
-            matched_rect locali [expr {$x - 0.875}] [expr {$pmos_y - 0.085}] [expr {$x - 0.135}] [expr {$pmos_y + 0.085}]
-            matched_rect locali [expr {$x - 0.875}] [expr {$nmos_y - 0.085}] [expr {$x - 0.135}] [expr {$nmos_y + 0.085}]
-            matched_rect metal1 [expr {$x - 0.145}] [expr {$pmos_y + 0.625}] [expr {$x + 0.145}] [expr {$nmos_y - 0.37}]
-            matched_rect metal1 [expr {$x - 0.61}] [expr {$gate_y - 0.145}] [expr {$x + 0.145}] [expr {$gate_y + 0.145}]
-            matched_via1 [expr {$x - 0.45}] $gate_y x
-            matched_via1 [expr {$x + 0.22}] $pmos_y v
-            matched_via1 [expr {$x + 0.22}] $nmos_y v
-            matched_rect metal2 [expr {$x + 0.09}] $pmos_y [expr {$x + 0.35}] $nmos_y
-            matched_rect metal1 [expr {$x - 0.145}] [expr {$pmos_y - 0.855}] [expr {$x + 0.145}] [expr {$pmos_y - 0.56}]
-            matched_rect metal1 [expr {$x - 0.145}] [expr {$nmos_y + 0.365}] [expr {$x + 0.145}] [expr {$nmos_y + 0.66}]
-            matched_mcon $x [expr {$pmos_y - 1.25}]
-            matched_rect metal1 [expr {$x - 0.145}] 0.2 [expr {$x + 0.145}] [expr {$pmos_y - 1.25}]
-        }
-        foreach x [list $x2 $x4] name {bottom top} {
-            matched_device ${group}_${name} sky130_fd_pr__nfet_01v8 $x $nmos_y $nmos_params
-            matched_rect metal1 [expr {$x - 0.145}] [expr {$gate_y - 0.145}] [expr {$x + 0.145}] [expr {$nmos_y - 0.37}]
-            matched_via1 $x $gate_y x
-            matched_rect metal1 [expr {$x - 0.145}] [expr {$nmos_y + 0.365}] [expr {$x + 0.145}] [expr {$nmos_y + 0.66}]
-            matched_via1 [expr {$x - 0.22}] $nmos_y v
-            matched_via1 [expr {$x + 0.22}] $nmos_y v
-            matched_rect metal2 [expr {$x + 0.09}] $nmos_y [expr {$x + 0.35}] $source_y
-            matched_via2 [expr {$x + 0.22}] $source_y y
-        }
-        foreach x [list $x1 $x2 $x3 $x4] {
-            matched_mcon $x [expr {$nmos_y + 0.995}]
-            matched_rect metal1 [expr {$x - 0.145}] [expr {$nmos_y + 0.995}] [expr {$x + 0.145}] $strap
-        }
-
-        # Input, inverter outputs, group node
-        matched_rect metal2 [expr {$x0 - 0.13}] 0 [expr {$x0 + 0.13}] [expr {$gate_y + 0.13}]
-        matched_rect metal2 [expr {$x0 - 0.13}] [expr {$gate_y - 0.13}] [expr {$x1 - 0.29}] [expr {$gate_y + 0.13}]
-        matched_rect metal2 [expr {$x1 + 0.09}] [expr {$gate_y - 0.13}] [expr {$x3 - 0.29}] [expr {$gate_y + 0.13}]
-        matched_rect metal2 [expr {$x3 + 0.09}] [expr {$gate_y - 0.13}] [expr {$x4 + 0.16}] [expr {$gate_y + 0.13}]
-        matched_rect metal3 [expr {$x2 + 0.055}] [expr {$source_y - 0.165}] [expr {$x4 + 0.385}] [expr {$source_y + 0.165}]
-        matched_rect metal3 [expr {$x3 - 0.165}] [expr {$source_y - 0.165}] [expr {$x3 + 0.165}] [expr {$channel0 + 8 * $pitch + 1.3}]
-
-        # Switch drains
-        if {$group eq "half"} {
-            set top_y $outn_y
-            matched_via2 [expr {$x2 - 0.22}] $nmos_y y
-            matched_rect metal3 [expr {$x2 - 0.385}] 0.24 [expr {$x2 - 0.055}] $nmos_y
-            matched_via2 [expr {$x2 - 0.22}] 0.24
-            matched_via1 [expr {$x2 - 0.22}] 0.24
-        } else {
-            set top_y $outp_y
-            matched_rect metal2 [expr {$x2 - 0.35}] $nmos_y [expr {$x2 - 0.09}] $outn_y
-            matched_via2 [expr {$x2 - 0.22}] $outn_y y
-            matched_via3 [expr {$x2 - 0.22}] $outn_y
-            matched_rect metal3 [expr {$x2 - 0.41}] [expr {$outn_y - 0.19}] [expr {$x2 - 0.03}] [expr {$outn_y + 0.46}]
-        }
-        matched_rect metal2 [expr {$x4 - 0.35}] $nmos_y [expr {$x4 - 0.09}] $top_y
-        matched_via2 [expr {$x4 - 0.22}] $top_y y
-        matched_via3 [expr {$x4 - 0.22}] $top_y
-        matched_rect metal3 [expr {$x4 - 0.41}] [expr {$top_y - 0.19}] [expr {$x4 - 0.03}] [expr {$top_y + 0.46}]
-
-        matched_port [lindex $inputs $i] [expr {$i + 3}] metal2 [expr {$x0 - 0.13}] 0 [expr {$x0 + 0.13}] 0.5
+    # GROUP COLUMNS
+    dict for {group x} $group_line_x {
+        matched_rect metal3 [expr {$x - 0.165}] [expr {$channel0 - 1.6}] [expr {$x + 0.165}] $height
     }
 
-    # OUTPUTS
-    # The buses run 1.9 um apart and the rising columns 2 um apart, because the
-    # outputs see their mutual coupling twice over. At minimum spacing it was 10 fF.
-    matched_rect metal4 [expr {38.0 + 3.45 - 0.41}] [expr {$outn_y - 0.15}] [expr {$outn_x + 0.15}] [expr {$outn_y + 0.15}]
-    matched_rect metal4 [expr {38.0 + 8.05 - 0.41}] [expr {$outp_y - 0.15}] [expr {$outp_x + 0.15}] [expr {$outp_y + 0.15}]
-    matched_rect metal4 [expr {$outn_x - 0.15}] [expr {$outn_y - 0.15}] [expr {$outn_x + 0.15}] $height
-    matched_rect metal4 [expr {$outp_x - 0.15}] [expr {$outp_y - 0.15}] [expr {$outp_x + 0.15}] $height
-
     # PORTS
-    matched_port NTRIM 10 metal2 0 [expr {$ntrim_low - 0.13}] 0.5 [expr {$ntrim_low + 0.13}]
-    matched_port OUTP 1 metal4 [expr {$outp_x - 0.15}] [expr {$height - 0.5}] [expr {$outp_x + 0.15}] $height
-    matched_port OUTN 2 metal4 [expr {$outn_x - 0.15}] [expr {$height - 0.5}] [expr {$outn_x + 0.15}] $height
-    matched_port VDD 11 metal1 0 0 $width 0.48
-    matched_port VSS 12 metal1 0 [expr {$height - 0.48}] $width $height
+    matched_port NTRIM 1 metal2 0 [expr {$ntrim_low - 0.13}] 0.5 [expr {$ntrim_low + 0.13}]
+    matched_port VSS 2 metal1 0 [expr {$height - 0.48}] $width $height
     select clear
 }
 
@@ -1110,173 +1192,200 @@ proc top_label {name layer x0 y0 x1 y1 {index 0}} {
     }
 }
 
+proc place_turned {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell v child 0 0 parent [um $x] [um $y]
+}
+
 proc draw_comparator {} {
     global band tracks
 
-    # Preamplifier and trim DAC cells
-    foreach block {preamp trimdac} {
-        if {[catch {draw_comparator_$block} message]} {
-            error "draw_comparator_$block failed: $message"
-        }
+    # CELLS
+    if {[catch {draw_comparator_preamp} message]} {
+        error "draw_comparator_preamp failed: $message"
     }
     read_pins comparator_preamp {INP INN OUTP OUTN SAMPLE NBIAS VDD VSS}
-    read_pins comparator_trimdac {OUTP OUTN T5 T4 T3 T2 T1 T0 CAL NTRIM VDD VSS}
-
     draw_comparator_strongarm
     draw_comparator_srlatch
     draw_comparator_buffer
-
-    load comparator -silent
+    draw_comparator_switch_n
+    draw_comparator_switch_p
 
     # PLACEMENT
-    # The preamplifier sits 0.4 um above the trim DAC, whose tap ring would otherwise
-    # overlap its own with contacts out of step. Its right edge stops
-    # short of the trim DAC outputs by a via stack and the VSS strap, so that the output
-    # columns rise straight from those outputs. The VDD strap passes the trim DAC's right
-    # end, and the latch band follows with the StrongARM input tracks centred on the
-    # preamplifier outputs, so that both outputs jog by the same step.
-    lassign [bounds comparator_trimdac] tx0 ty0 tx1 ty1
+    # The switch bands meet at the midline, which the preamplifier outputs straddle.
+    # The trim DAC lies under them all, and its group columns rise between the bands'
+    # devices. The StrongARM row sits with its input tracks either side of the midline.
     lassign [bounds comparator_preamp] px0 py0 px1 py1
-    set trim_dx [expr {-$tx0}]
-    set trim_dy [expr {-$ty0}]
-    set trim_outp [shifted [pin comparator_trimdac OUTP] $trim_dx $trim_dy]
-    set trim_outn [shifted [pin comparator_trimdac OUTN] $trim_dx $trim_dy]
-    set outp_x [expr {([lindex $trim_outp 1] + [lindex $trim_outp 3]) / 2.0}]
-    set outn_x [expr {([lindex $trim_outn 1] + [lindex $trim_outn 3]) / 2.0}]
-    if {$outn_x - $outp_x < 0.7} {
-        error "trim DAC OUTN must lie at least 0.7 um right of OUTP"
+    set pre_outp [pin comparator_preamp OUTP]
+    set pre_outn [pin comparator_preamp OUTN]
+    set outp_pin [expr {([lindex $pre_outp 2] + [lindex $pre_outp 4]) / 2.0}]
+    set outn_pin [expr {([lindex $pre_outn 2] + [lindex $pre_outn 4]) / 2.0}]
+    if {$outp_pin >= $outn_pin} {
+        error "preamplifier OUTP must lie below OUTN"
     }
-    set trim_right [expr {$tx1 + $trim_dx}]
+    set pre_dx [expr {-$px0}]
+    set pre_right [expr {$px1 + $pre_dx}]
+    set band_x [expr {$pre_right + 2.4}]
+    set width [expr {16 * $band(pitch)}]
+
+    set columns [dict create]
+    set nodes [dict create]
+    foreach group {g32 g16 g8 g4 g2 g1 half} index {0 1 2 3 4 5 6} {
+        dict set columns $group [expr {$band_x + [gap_x [expr {2 * $index - 1}]]}]
+        dict set nodes $group [expr {$band_x + [trimswitch_node $index]}]
+    }
+    if {[catch {draw_comparator_trimdac $columns} message]} {
+        error "draw_comparator_trimdac failed: $message"
+    }
+    read_pins comparator_trimdac {NTRIM VSS}
+    lassign [bounds comparator_trimdac] tx0 ty0 tx1 ty1
+    if {abs($tx0) > 0.001} {
+        error "trim DAC left edge at $tx0, expected 0"
+    }
+    set trim_dy [expr {-$ty0}]
     set trim_top [expr {$ty1 + $trim_dy}]
-
-    set pre_dx [expr {$outp_x - 2.6 - $px1}]
-    set pre_dy [expr {$trim_top + 0.4 - $py0}]
-    set pre_right [expr {$outp_x - 2.6}]
-    place comparator_trimdac $trim_dx $trim_dy
-    place comparator_preamp $pre_dx $pre_dy
-
-    set stack_x [expr {$pre_right + 0.4}]
-    set vss_x [expr {$pre_right + 1.4}]
-    set vdd_x [expr {max($trim_right, $outn_x) + 1.2}]
-    set band_x [expr {$vdd_x + 1.4}]
-
-    set pre_outp [shifted [pin comparator_preamp OUTP] $pre_dx $pre_dy]
-    set pre_outn [shifted [pin comparator_preamp OUTN] $pre_dx $pre_dy]
-    set outp_y [expr {([lindex $pre_outp 2] + [lindex $pre_outp 4]) / 2.0}]
-    set outn_y [expr {([lindex $pre_outn 2] + [lindex $pre_outn 4]) / 2.0}]
-    set band_y [expr {($outp_y + $outn_y - [block_track comparator_strongarm g INP] \
-        - [block_track comparator_strongarm g INN]) / 2.0}]
-    set strongarm_width [expr {16 * $band(pitch)}]
-    set latch_x [expr {$band_x + $strongarm_width}]
+    set lower_depth [expr {$band(channel,g) + $band(track) * $band(tracks)}]
+    set midline [expr {$trim_top + $lower_depth + 0.6}]
+    set pre_dy [expr {$midline - ($outp_pin + $outn_pin) / 2.0}]
+    if {$py0 + $pre_dy < $trim_top + 0.4} {
+        error "preamplifier would overlap the trim DAC"
+    }
+    set inputs_mid [expr {([block_track comparator_strongarm g INP] + [block_track comparator_strongarm g INN]) / 2.0}]
+    set row_y [expr {$midline - $inputs_mid}]
+    set strongarm_x [expr {$band_x + $width + 2.8}]
+    set latch_x [expr {$strongarm_x + 16 * $band(pitch)}]
     set buffer_x [expr {$latch_x + 8 * $band(pitch)}]
-    place comparator_strongarm $band_x $band_y
-    place comparator_srlatch $latch_x $band_y
-    place comparator_buffer $buffer_x $band_y
+    load comparator -silent
+    place comparator_trimdac 0 $trim_dy
+    place comparator_preamp $pre_dx $pre_dy
+    place comparator_switch_n $band_x $midline
+    place_turned comparator_switch_p $band_x $midline
+    place comparator_strongarm $strongarm_x $row_y
+    place comparator_srlatch $latch_x $row_y
+    place comparator_buffer $buffer_x $row_y
+
+    # GROUP NODES AND TRIM BITS
+    # Metal4 lines through both bands, with a via onto each band's track
+    foreach {group x} $columns {
+        set cascode [expr {$midline - [block_track comparator_switch_p n units_$group]}]
+        matched_via3 $x [expr {$trim_top - 0.3}]
+        vwire metal4 $x [expr {$trim_top - 0.3}] $cascode 0.38
+        matched_via3 $x $cascode
+    }
+    foreach {group x} $nodes {
+        set upper [expr {$midline + [block_track comparator_switch_n n s_$group]}]
+        set lower [expr {$midline - [block_track comparator_switch_p n s_$group]}]
+        vwire metal4 $x $lower $upper 0.38
+        matched_via3 $x $upper
+        matched_via3 $x $lower
+    }
+    foreach input {T5 T4 T3 T2 T1 T0} index {0 1 2 3 4 5} {
+        set x [expr {$band_x + [column_x [expr {2 * $index}]] + 0.45}]
+        set upper [expr {$midline + [block_track comparator_switch_n g $input]}]
+        set lower [expr {$midline - [block_track comparator_switch_p g $input]}]
+        vwire metal4 $x $lower $upper 0.38
+        matched_via3 $x $lower
+    }
 
     # PREAMPLIFIER OUTPUTS
-    # Each output leaves the preamplifier on metal3 and meets its own metal2 column, which
-    # stands on the trim DAC output and feeds the StrongARM input track.
-    set foot_y [expr {$trim_top + 0.6}]
-    foreach net {outp outn} pre [list $pre_outp $pre_outn] trim [list $trim_outp $trim_outn] \
-            x [list $outp_x $outn_x] input {INP INN} {
-        lassign $pre layer x0 y0 x1 y1
+    # OUTP drops to the lower band's track and OUTN rises to the upper one's. Both tracks
+    # then run past the bands and turn to the StrongARM input tracks.
+    set outp_track [expr {$midline - [block_track comparator_switch_p n OUTP]}]
+    set outn_track [expr {$midline + [block_track comparator_switch_n n OUTN]}]
+    set band_end_x [expr {$band_x + $width}]
+    foreach net {outp outn} pin [list $pre_outp $pre_outn] x [list [expr {$pre_right + 0.6}] [expr {$pre_right + 1.4}]] \
+            track_y [list $outp_track $outn_track] turn_x [list [expr {$band_end_x + 0.8}] [expr {$band_end_x + 1.8}]] \
+            input {INP INN} {
+        lassign [shifted $pin $pre_dx $pre_dy] layer x0 y0 x1 y1
+        if {$layer ne "metal2"} {
+            error "preamplifier $net on $layer, expected metal2"
+        }
         set y [expr {($y0 + $y1) / 2.0}]
-        hwire $layer $y $x1 $stack_x [expr {min(0.33, $y1 - $y0)}]
-        up_to_metal3 $layer $stack_x $y
-        hwire metal3 $y $stack_x $x
-        via2 $x $y
-
-        lassign $trim layer x0 y0 x1 y1
-        if {$layer ne "metal4"} {
-            error "trim DAC $net output on $layer, expected metal4"
-        }
-        vwire metal4 $x $y0 [expr {$foot_y + 0.19}] [expr {$x1 - $x0}]
-        via3 $x $foot_y
-        via2 $x $foot_y
-
-        set track_y [expr {$band_y + [block_track comparator_strongarm g $input]}]
-        hwire metal3 $track_y $x [expr {$band_x + 0.4}]
+        hwire metal2 $y $x1 [expr {$x + 0.13}] [expr {$y1 - $y0}]
+        vwire metal2 $x $track_y $y
         via2 $x $track_y
-        if {abs($y - $track_y) < 0.7} {
-            rect metal3 [expr {$x - 0.165}] $y [expr {$x + 0.165}] $track_y
-        }
-        vwire metal2 $x $foot_y [expr {max($y, $track_y)}]
-        top_label $net metal2 [expr {$x - 0.13}] [expr {$foot_y + 0.3}] [expr {$x + 0.13}] [expr {$foot_y + 0.6}]
+        hwire metal3 $track_y [expr {$x - 0.165}] $band_x
+        hwire metal3 $track_y $band_end_x [expr {$turn_x + 0.165}]
+        via2 $turn_x $track_y
+        set input_y [expr {$row_y + [block_track comparator_strongarm g $input]}]
+        vwire metal2 $turn_x $track_y $input_y
+        via2 $turn_x $input_y
+        hwire metal3 $input_y [expr {$turn_x - 0.165}] $strongarm_x
+        top_label $net metal2 [expr {$x - 0.13}] [expr {min($y, $track_y) + 0.3}] [expr {$x + 0.13}] [expr {min($y, $track_y) + 0.6}]
     }
 
     # SUPPLIES
-    # The VSS rails of the trim DAC top and the preamplifier bottom are joined beside the
-    # preamplifier and reach the band by a short strap. The VDD strap joins the
-    # preamplifier's top rail, the band and the trim DAC's bottom rail past its right end.
-    set band_vss [expr {$band_y + $band(vss)}]
-    set band_vdd [expr {$band_y + $band(vdd)}]
-    set trim_vss [shifted [pin comparator_trimdac VSS] $trim_dx $trim_dy]
+    # A metal1 strap beside the bands joins every VSS rail, and another the VDD rails
+    set strap_x [expr {$band_x - 0.6}]
+    set upper_vss [expr {$midline + $band(vss)}]
+    set lower_vss [expr {$midline - $band(vss)}]
+    set upper_vdd [expr {$midline + $band(vdd)}]
+    set trim_vss [shifted [pin comparator_trimdac VSS] 0 $trim_dy]
     set pre_vss [shifted [pin comparator_preamp VSS] $pre_dx $pre_dy]
-    foreach rail [list $trim_vss $pre_vss] {
+    set pre_vdd [shifted [pin comparator_preamp VDD] $pre_dx $pre_dy]
+    foreach rail [list $trim_vss $pre_vss $pre_vdd] {
         if {[lindex $rail 0] ne "metal1"} {
-            error "VSS rail on [lindex $rail 0], expected metal1"
+            error "supply rail on [lindex $rail 0], expected metal1"
         }
     }
-    set rail_low [lindex $trim_vss 2]
-    set rail_high [lindex $pre_vss 4]
-    rect metal1 $pre_right $rail_low [expr {$vss_x + 0.4}] $rail_high
-    hwire metal1 $band_vss [expr {$vss_x - 0.4}] $band_x 0.48
-    vwire metal2 $vss_x $rail_low [expr {$band_vss + 0.24}] 0.8
-    foreach y [list [expr {($rail_low + $rail_high) / 2.0}] $band_vss] {
-        rect via1 [expr {$vss_x - 0.3}] [expr {$y - 0.13}] [expr {$vss_x + 0.3}] [expr {$y + 0.13}]
-    }
+    rect metal1 $pre_right [lindex $pre_vss 2] [expr {$strap_x + 0.4}] [lindex $pre_vss 4]
+    vwire metal1 $strap_x [lindex $trim_vss 2] [expr {$upper_vss + 0.24}] 0.8
+    hwire metal1 $upper_vss $strap_x $band_x 0.48
+    hwire metal1 $lower_vss $strap_x $band_x 0.48
+    set pre_vdd_y [expr {([lindex $pre_vdd 2] + [lindex $pre_vdd 4]) / 2.0}]
+    set vdd_x [expr {$strap_x - 1.0}]
+    hwire metal1 $pre_vdd_y $pre_right [expr {$vdd_x + 0.4}] 0.48
+    vwire metal1 $vdd_x [expr {min($pre_vdd_y, $upper_vdd) - 0.24}] [expr {max($pre_vdd_y, $upper_vdd) + 0.24}] 0.8
+    hwire metal1 $upper_vdd $vdd_x $band_x 0.48
 
-    set ys {}
-    foreach cell {comparator_trimdac comparator_preamp} dx [list $trim_dx $pre_dx] dy [list $trim_dy $pre_dy] {
-        lassign [shifted [pin $cell VDD] $dx $dy] layer x0 y0 x1 y1
-        if {$layer ne "metal1"} {
-            error "$cell VDD rail on $layer, expected metal1"
-        }
-        set y [expr {($y0 + $y1) / 2.0}]
-        hwire metal1 $y $x1 [expr {$vdd_x + 0.4}] 0.48
-        lappend ys $y
-    }
-    hwire metal1 $band_vdd [expr {$vdd_x - 0.4}] $band_x 0.48
-    lappend ys $band_vdd
-    vwire metal2 $vdd_x [expr {[tcl::mathfunc::min {*}$ys] - 0.24}] [expr {[tcl::mathfunc::max {*}$ys] + 0.24}] 0.8
-    foreach y $ys {
-        rect via1 [expr {$vdd_x - 0.3}] [expr {$y - 0.13}] [expr {$vdd_x + 0.3}] [expr {$y + 0.13}]
+    # The StrongARM row's rails reach the bands' over the turn
+    set row_vss [expr {$row_y + $band(vss)}]
+    set row_vdd [expr {$row_y + $band(vdd)}]
+    set rail_x [expr {$strongarm_x - 0.4}]
+    foreach row_rail [list $row_vss $row_vdd] band_rail [list $upper_vss $upper_vdd] {
+        hwire metal1 $band_rail $band_end_x [expr {$rail_x + 0.4}] 0.48
+        vwire metal1 $rail_x [expr {min($row_rail, $band_rail) - 0.24}] [expr {max($row_rail, $band_rail) + 0.24}] 0.8
+        hwire metal1 $row_rail $rail_x $strongarm_x 0.48
     }
 
     # INNER NETS BETWEEN BANDS
     foreach net {latch_p latch_n} output {OUTP OUTN} {
-        set y [expr {$band_y + [block_track comparator_strongarm g $output]}]
+        set y [expr {$row_y + [block_track comparator_strongarm g $output]}]
         top_label $net metal3 [expr {$latch_x - 0.3}] [expr {$y - 0.165}] [expr {$latch_x + 0.3}] [expr {$y + 0.165}]
     }
-    set y [expr {$band_y + [block_track comparator_srlatch g QB]}]
+    set y [expr {$row_y + [block_track comparator_srlatch g QB]}]
     hwire metal3 $y [expr {$buffer_x - 0.3}] [expr {$buffer_x + 0.3}]
 
     # PORTS
     # Labelled in the order of the schematic's subcircuit line
-    set ports {INP INN COMP LCLK SAMPLE CAL T5 T4 T3 T2 T1 T0 NBIAS NTRIM VDD VSS}
-    set owner [dict create INP comparator_preamp INN comparator_preamp SAMPLE comparator_preamp \
-        NBIAS comparator_preamp CAL comparator_trimdac NTRIM comparator_trimdac \
-        T5 comparator_trimdac T4 comparator_trimdac T3 comparator_trimdac \
-        T2 comparator_trimdac T1 comparator_trimdac T0 comparator_trimdac]
+    set ports {INP INN COMP LCLK SAMPLE CAL T5 T4 T3 T2 T1 T0 NBIAS NTRIM VCASC VDD VSS}
+    set inputs {T5 T4 T3 T2 T1 T0 CAL}
+    set band_top [expr {$midline + $band(channel,p) + $band(track) * $band(tracks)}]
     set index 0
     foreach port $ports {
         incr index
-        if {[dict exists $owner $port]} {
-            set cell [dict get $owner $port]
-            set dx [expr {$cell eq "comparator_preamp" ? $pre_dx : $trim_dx}]
-            set dy [expr {$cell eq "comparator_preamp" ? $pre_dy : $trim_dy}]
-            top_label $port {*}[shifted [pin $cell $port] $dx $dy] $index
+        if {$port in {INP INN SAMPLE NBIAS}} {
+            top_label $port {*}[shifted [pin comparator_preamp $port] $pre_dx $pre_dy] $index
+        } elseif {$port eq "VCASC"} {
+            set y [expr {$midline - [block_track comparator_switch_p g VCASC]}]
+            top_label VCASC metal3 $band_x [expr {$y - 0.165}] [expr {$band_x + 0.4}] [expr {$y + 0.165}] $index
+        } elseif {$port eq "NTRIM"} {
+            top_label $port {*}[shifted [pin comparator_trimdac $port] 0 $trim_dy] $index
+        } elseif {$port in $inputs} {
+            set x [expr {$band_x + [column_x [expr {2 * [lsearch $inputs $port]}]] + 0.45}]
+            top_label $port metal4 [expr {$x - 0.19}] [expr {$band_top - 0.5}] [expr {$x + 0.19}] $band_top $index
         } elseif {$port eq "LCLK"} {
-            set y [expr {$band_y + [block_track comparator_strongarm g LCLK]}]
-            top_label LCLK metal3 $band_x [expr {$y - 0.165}] [expr {$band_x + 0.4}] [expr {$y + 0.165}] $index
+            set x [expr {$strongarm_x + 8 * $band(pitch)}]
+            set y [expr {$row_y + $band(channel,p) + $band(track) * $band(tracks)}]
+            top_label LCLK metal4 [expr {$x - 0.19}] [expr {$y - 0.4}] [expr {$x + 0.19}] $y $index
         } elseif {$port eq "COMP"} {
-            set y [expr {$band_y + [block_track comparator_buffer n COMP]}]
+            set y [expr {$row_y + [block_track comparator_buffer n COMP]}]
             set x [expr {$buffer_x + 2 * $band(pitch)}]
             top_label COMP metal3 [expr {$x - 0.4}] [expr {$y - 0.165}] $x [expr {$y + 0.165}] $index
         } else {
-            set x [expr {$port eq "VSS" ? $vss_x : $vdd_x}]
-            set y [expr {$band_y + $band([string tolower $port])}]
-            top_label $port metal2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}] $index
+            set y [expr {$port eq "VSS" ? $upper_vss : $upper_vdd}]
+            set x [expr {$port eq "VSS" ? $strap_x : $vdd_x}]
+            top_label $port metal1 [expr {$x - 0.4}] [expr {$y - 0.24}] [expr {$x + 0.4}] [expr {$y + 0.24}] $index
         }
     }
 }

@@ -35,8 +35,6 @@ xloadn VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=14.4
 xsample_inv sample_b SAMPLE VDD VSS preamp_inv
 xshort OUTP sample_b OUTN VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* BAND LIMIT
-* No capacitor is drawn, because the extracted wiring and the latch input already band-limit the outputs
 .ends preamp
 
 .subckt preamp_inv Y A VDD VSS

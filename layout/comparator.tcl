@@ -506,6 +506,15 @@ proc draw_comparator_strongarm {} {
         via2 $x $y
         vwire metal2 $x $stub_end $y
     }
+
+    # The extracted core still coupled LCLK about 0.08 fF more into INN than into INP, which
+    # shifted each decision by about 4 mV at the latch input. One more open stub under the
+    # drop crosses INP alone and ends in a short bar between INP and OUTP, which evens it.
+    set x [gap_x 7]
+    set low [expr {([track_y g 0] + [track_y g 1]) / 2.0}]
+    via2 $x $y
+    vwire metal2 $x $low $y
+    hwire metal2 $low [expr {[gap_x 6] + 0.27}] [expr {[gap_x 8] - 0.27}] 0.6
     remember_tracks
 }
 
@@ -1287,6 +1296,25 @@ proc draw_comparator {} {
         matched_via3 $x $lower
     }
 
+    # BAND-LIMIT CAPACITORS
+    # Under the preamplifier, turned so that each top plate leaves towards its output's
+    # jog. The bottom plates are joined and reach the trim DAC's VSS rail.
+    set cap_x [expr {$pre_right - 6.0}]
+    set band_caps [dict create outp [expr {$trim_top + 4.8}] outn [expr {$trim_top + 2.0}]]
+    set cap_params [dict create w 1.5 l 1.5 wmin 1.0 lmin 1.0]
+    foreach net {outp outn} x [list [expr {$pre_right + 0.6}] [expr {$pre_right + 1.4}]] {
+        set y [dict get $band_caps $net]
+        matched_device band_$net sky130_fd_pr__cap_mim_m3_1 $cap_x $y $cap_params 180
+        matched_rect metal4 [expr {$cap_x + 0.855}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+        via3 $x $y
+        via2 $x $y
+    }
+    matched_rect metal3 [expr {$cap_x - 1.62}] [expr {$trim_top + 2.8}] [expr {$cap_x + 1.62}] [expr {$trim_top + 4.0}]
+    set tie_x [expr {$cap_x - 0.7}]
+    matched_via2 $tie_x [expr {$trim_top + 3.5}]
+    matched_via1 $tie_x [expr {$trim_top + 3.5}]
+    vwire metal1 $tie_x [expr {$trim_top - 0.4}] [expr {$trim_top + 3.66}] 0.29
+
     # PREAMPLIFIER OUTPUTS
     # OUTP drops to the lower band's track and OUTN rises to the upper one's. Both tracks
     # then run past the bands and turn to the StrongARM input tracks.
@@ -1302,7 +1330,7 @@ proc draw_comparator {} {
         }
         set y [expr {($y0 + $y1) / 2.0}]
         hwire metal2 $y $x1 [expr {$x + 0.13}] [expr {$y1 - $y0}]
-        vwire metal2 $x $track_y $y
+        vwire metal2 $x [expr {min($track_y, [dict get $band_caps $net])}] [expr {max($y, $track_y)}]
         via2 $x $track_y
         hwire metal3 $track_y [expr {$x - 0.165}] $band_x
         hwire metal3 $track_y $band_end_x [expr {$turn_x + 0.165}]

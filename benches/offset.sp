@@ -23,12 +23,13 @@ vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {vdd})
 * OFFSET TRACKING LOOPS
 * After calibration the converter runs on, and each DVALID pulse moves the
 * differential input vx towards the point where the sign decision flips, by a
-* step that halves every conversion. Six conversions from 4 mV leave vx within
-* 125 uV of the trimmed offset. TRIM_MID then holds the trim at code 32, with the
-* half-step unit off as in every conversion, and six conversions from 16 mV find
-* the untrimmed offset within 0.5 mV over +-31.5 mV. The loops are bench equipment.
+* step that halves every conversion. Five conversions from 4 mV leave vx within
+* 250 uV of the trimmed offset. TRIM_MID then holds the trim at code 32, with the
+* half-step unit off as in every conversion, and five conversions from 16 mV find
+* the untrimmed offset within 1 mV over +-31 mV. The loops are bench equipment.
+* Five rather than six each keeps CI within its CPU budget.
 .param tconv=120n cloop=1p
-.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+5*tconv+9n}
+.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+4*tconv+9n}
 .param step_trimmed=4m step_untrimmed=16m
 bloop_trimmed 0 vx i = 'cloop*step_trimmed/10n * exp(-max(time-tfirst+5n, 0)*0.693147/tconv)
 + * (time < ttrimmed) * v(dvalid)/vdd * (1 - 2*v(d9)/vdd)'
@@ -42,7 +43,7 @@ einn inn_source 0 vol = 'vcm - v(vx)/2'
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-.tran 0.1n {ttrimmed+6*tconv+40n}
+.tran 0.1n {ttrimmed+5*tconv+40n}
 
 .control
 set num_threads=1
@@ -61,8 +62,8 @@ let tcode = tforce - 5n
 meas tran trim_code find trim at=$&tcode
 
 * AFTER TRIM
-* Six loop updates after DONE, read 15 ns after the sixth
-meas tran tupdate when v(dvalid)=$&half rise=6 td=$&tdone
+* Five loop updates after DONE, read 15 ns after the fifth
+meas tran tupdate when v(dvalid)=$&half rise=5 td=$&tdone
 let tread = tupdate + 15n
 let early = tforce - tread
 meas tran vx_trimmed find v(vx) at=$&tread
@@ -70,8 +71,8 @@ let vos_signed_mv = vx_trimmed*1000
 let vos_mv = abs(vos_signed_mv)
 
 * BEFORE TRIM
-* Six more updates at code 32, read 15 ns after the last
-meas tran tuntrimmed when v(dvalid)=$&half rise=6 td=$&tforce
+* Five more updates at code 32, read 15 ns after the last
+meas tran tuntrimmed when v(dvalid)=$&half rise=5 td=$&tforce
 let tread = tuntrimmed + 15n
 meas tran vx_untrimmed find v(vx) at=$&tread
 let vos_untrimmed_mv = vx_untrimmed*1000

@@ -150,6 +150,54 @@ The DC balance and the numbers above come from a DC run of the extracted and sch
 by side, from extracted wiring capacitances read off the netlist, and from a scratch ramp bench of the
 extracted latch, all outside CI.
 
+Second and third drawn cores still miss their decisions
+-------------------------------------------------------
+
+The core was redrawn twice more, and the extracted decision row is still missed at ss_cold. The
+figures below come from `make pex` (capacitance-only extraction, decision bench at ss_cold) and from
+scratch copies of that deck that print the differential preamplifier output 0.1 ns before each latch
+edge, and from AC and DC runs of the extracted comparator, all outside CI. With no memory and no
+offset, the output should read about +6 mV before the decision at 20 ns (+1 mV after a negative full
+scale) and about -5 mV before the one at 60 ns (-0.9 mV after a positive full scale).
+
+- Second core: the trim DAC's switches moved out of the array into two bands beside the preamplifier
+  outputs, the OUTN switches above the midline and the OUTP switches below it, so the two output tracks
+  run 8 um apart. The preamplifier's outputs, short and tail were redrawn (4.2 fF of wiring a side in
+  the cell against 8.7 fF), and the StrongARM and SR latch were redrawn mirror-symmetric. The
+  extracted output time constant fell from 1.05 to 0.61 ns (AC, ss_cold) and the output coupling from
+  15.6 to 3.1 fF, but the outputs still read -33 and +29 mV. The cause was the trim DAC: each group
+  line of the unit array carries 30 to 400 fF, and the steering switch was all that stood between it
+  and the output. At a full-scale decision the switch's drain modulation moved the group lines by
+  10 mV or more, and they relaxed over several ns through the switch's small gm. A switch of L = 1
+  alone still left -7.7 and +6.2 mV, and the same with those capacitances removed from the netlist gave
+  +4.0 and -3.8 mV.
+- Third core: a cascode between each group line and its switches, biased from VCASC (10 uA through
+  twice the load length in the bias block, about 0.3 V under VDD, held by 0.5 pF), holds the group lines
+  within 2 mV. The StrongARM's LCLK couplings into INP and INN were 0.72 and 0.80 fF in the channel,
+  enough to shift each decision by about 4 mV at the latch input, and one open LCLK stub with a short
+  bar now evens them (0.80 and 0.80 fF). With the band-limit capacitors left out, the outputs read
+  +2.1 and +0.7 mV: the memory after a full-scale decision is down to 4 to 5 mV, still the same size as
+  the signal.
+- The schematic then needs its band-limit capacitors back. Without them the schematic noise estimate
+  is 0.674 mV at ff_hot against 0.6 mV, because the schematic carries none of the extracted wiring.
+  They are drawn under the preamplifier at 5.5 fF a side (noise 0.585 mV at ff_hot, schematic), and
+  with them the extracted outputs read -3.1 and +4.7 mV, so the row is missed.
+
+Two ways forward were tried in scratch copies of the extracted netlist, outside CI. Scaling every
+capacitance on the outputs by 0.7 gives +3.7 and -1.3 mV. A load of L = 11.5 instead of 14.4 (about 20%
+less resistance, gain about 4.7 at ss_cold) gives +3.5 and -1.0 mV and a decision time of 3.41 ns at
+ss_cold, but ff_hot still misses, because the latch in the channel decides with a few mV of offset
+that the bench with ideal drive does not show (+0.8 to +1.4 mV there). What remains spread over many
+small couplings: removing the couplings of the inputs, of the preamplifier tail and NBIAS, or of the
+latch nodes and LCLK one group at a time changed the outputs by 0.7 mV at most. The next core needs
+the output wiring near half of today's 21 to 25 fF a side, which means a StrongARM input pair with
+its input tracks clear of other nets and shorter switch bands, and the in-channel latch offset held
+under 1 mV.
+
+Magic's coupling between parallel wires falls off slowly: two 32 um metal3 lines couple 3.0 fF at
+0.37 um, 1.7 fF at 1 um and 0.44 fF at 5 um (a test cell extracted with the same rules), so any
+track beside a preamplifier output costs as much as its own capacitance to ground.
+
 Trim reference follower out of headroom
 ---------------------------------------
 

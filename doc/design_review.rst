@@ -191,3 +191,29 @@ Figures are schematic runs of `signoff sim signoff/rutile.toml BENCH --corner NA
      - datasheet
      - Full scale and gain at each corner are given in the README from the adc run's fit.
      - adc.fit_gain, every corner
+
+The drawn core changed the trim DAC, so the change was read against the same cases (headroom at
+ss_cold and ff_hot, start-up, the extracted loads). Figures are from scratch copies of the `make pex`
+decision deck, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - On the extracted core each trim group line carries 30 to 400 fF behind a single steering switch.
+       A full-scale decision moves the lines through the switch's drain modulation, and they relax over
+       several ns, so the next decision sees 10 to 30 mV of memory at the preamplifier output.
+     - breaks the decision row
+     - A cascode (W=0.84 L=0.5) between each group line and its switches, gated by VCASC from the bias
+       block (10 uA through a res_high_po of twice the load length, about 0.3 V under VDD at every
+       corner, 0.5 pF to VSS). The group lines sit 0.30 V (g32) and more above ground at ss_cold, the
+       cascodes stay in saturation with the outputs at their lowest (0.80 V), and the lines move by
+       2 mV at ss_cold and 6 mV at ff_hot.
+     - decision bench on the extracted core (`make pex`, signoff/comparator.toml, pending); every
+       converter row in CI on the schematic, which carries the cascodes and VCASC

@@ -1301,15 +1301,15 @@ proc draw_comparator {} {
     # jog. The bottom plates are joined and reach the trim DAC's VSS rail.
     set cap_x [expr {$pre_right - 6.0}]
     set band_caps [dict create outp [expr {$trim_top + 4.8}] outn [expr {$trim_top + 2.0}]]
-    set cap_params [dict create w 1.5 l 1.5 wmin 1.0 lmin 1.0]
+    set cap_params [dict create w 1.4 l 1.4 wmin 1.0 lmin 1.0]
     foreach net {outp outn} x [list [expr {$pre_right + 0.6}] [expr {$pre_right + 1.4}]] {
         set y [dict get $band_caps $net]
         matched_device band_$net sky130_fd_pr__cap_mim_m3_1 $cap_x $y $cap_params 180
-        matched_rect metal4 [expr {$cap_x + 0.855}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+        matched_rect metal4 [expr {$cap_x + 0.805}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
         via3 $x $y
         via2 $x $y
     }
-    matched_rect metal3 [expr {$cap_x - 1.62}] [expr {$trim_top + 2.8}] [expr {$cap_x + 1.62}] [expr {$trim_top + 4.0}]
+    matched_rect metal3 [expr {$cap_x - 1.57}] [expr {$trim_top + 2.8}] [expr {$cap_x + 1.57}] [expr {$trim_top + 4.0}]
     set tie_x [expr {$cap_x - 0.7}]
     matched_via2 $tie_x [expr {$trim_top + 3.5}]
     matched_via1 $tie_x [expr {$trim_top + 3.5}]

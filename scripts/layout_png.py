@@ -10,6 +10,8 @@ import klayout.lay as lay
 BLOCKS = {
     "comparator_preamp": "preamplifier",
     "comparator_trimdac": "trim DAC",
+    "comparator_switch_n": "OUTN switches",
+    "comparator_switch_p": "OUTP switches, cascodes",
     "comparator_strongarm": "StrongARM",
     "comparator_srlatch": "SR latch",
     "comparator_buffer": "buffer",

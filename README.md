@@ -70,11 +70,12 @@ ss_cold one is that of `make sim CORNER=ss TEMP=-40`, which repeated the ss_cold
 
 ### Offset over 30 seeds
 
-`make mc` over its 30 seeds at tt (schematic). Each seed runs the whole offset bench: cold start, reset
+`make mc` over its 30 seeds at tt (schematic, on revision e0c36b7, before the trim cascodes and the
+redrawn core; not rerun since). Each seed runs the whole offset bench: cold start, reset
 1 us after the supply ramp, calibration from 1 V between the top plates, then the offset after trim and,
 at code 32 with the half-step unit off, before it. This run was made before the bench's tracking loops
 were shortened to save CI time, with seven conversions after trim (63 uV) and eight before it
-(125 uV), where the bench now takes six of each (125 uV and 0.5 mV).
+(125 uV), where the bench now takes five of each (250 uV and 1 mV).
 
 | figure | value |
 |---|---|
@@ -93,7 +94,8 @@ Each block's shortest bench and one whole-converter run went once through the cr
 specification's ranges, outside CI, with `signoff sim tests/crossings.toml BENCH --corner NAME`
 (schematic). ss_cold is the slow and cold crossing. Fast and hot at low supply is ff at 1.62 V and
 85 C, and passives against transistors are ss transistors with res and cap low (1.62 V, -40 C) and ff
-transistors with res and cap high (1.98 V, 85 C). Every run passed.
+transistors with res and cap high (1.98 V, 85 C). Every run passed. These runs were made on revision
+e0c36b7, before the trim cascodes and the redrawn core, and have not been repeated since.
 
 | bench, figure | limit | ff, 1.62 V, 85 C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|
@@ -118,19 +120,28 @@ loop-break runs, outside CI).
 
 The comparator (preamplifier, trim DAC, StrongARM, SR latch and output buffer) is drawn by
 layout/comparator.tcl, which places the kit's Magic device generators and draws its own wires. The
-preamplifier pair is eight interleaved fingers (A A B B B B A A) with dummies, its loads sit side by side
-between dummy resistors, the trim units form a 4 x 16 common-centroid core in a ring of dummies, and
-the StrongARM input pair is split into W = 1 fingers (A A B B, tail, B B A A) with dummies. The cell is
-about 9820 um2 (comparator.area_um2 of the signoff run), most of it the trim array. doc/comparator_layout.png is written from the
-GDS by scripts/layout_png.py (`make layout-png`).
+floorplan puts the preamplifier, two switch bands and the StrongARM row over the trim unit array:
+
+- The preamplifier pair is eight interleaved fingers (A A B B B B A A) with dummies, its loads sit
+  side by side between dummy resistors, and the output short sits on the output lines.
+- The trim units form a 4 x 16 common-centroid core in a ring of dummies. Each group line rises on
+  metal4 to its cascode in the lower switch band, which also holds the OUTP switches. The upper band
+  holds the inverters and the OUTN switches, so the two output tracks run 8 um apart.
+- The StrongARM is mirror-symmetric with the nets swapped: inputs A B B A (tail) B A A B between
+  dummies, its latch nodes and inputs on tracks with equal neighbours, LCLK from the top at the centre.
+  The SR latch is mirror-symmetric about its middle.
+- The two band-limit capacitors sit under the preamplifier.
+
+The cell is 103.4 x 66.6 um (6890 um2, from the GDS). doc/comparator_layout.png is written from the GDS
+by scripts/layout_png.py (`make layout-png`).
 
 `signoff run signoff/comparator.toml` finds zero DRC errors (the kit's KLayout deck and Magic's full
 rules) and an LVS match, and the planted layout fault (a StrongARM input finger left out) fails LVS.
-The extracted core does not yet meet its decision row: each preamplifier output carries about 36 fF of
-wiring and 15.6 fF to its partner, which puts the output time constant near 1 ns, and the drawn latch
-has about -6.8 mV of systematic offset from unequal wiring of its halves. The row stands in
-signoff/pending, and signoff/rutile.toml still simulates the comparator's schematic until the core is
-redrawn (doc/design_failures.rst).
+The extracted core does not yet meet its decision row at ss_cold. After a full-scale decision the
+preamplifier outputs still hold 4 to 9 mV of it at the next latch edge (output time constant about
+0.6 ns with 21 to 25 fF of wiring a side), and the latch decides with a few mV of offset in the
+channel. The row stands in signoff/pending, and signoff/rutile.toml still simulates the comparator's
+schematic. doc/design_failures.rst records the three drawn cores with their figures.
 
 ## CPU time
 

@@ -198,6 +198,15 @@ Magic's coupling between parallel wires falls off slowly: two 32 um metal3 lines
 0.37 um, 1.7 fF at 1 um and 0.44 fF at 5 um (a test cell extracted with the same rules), so any
 track beside a preamplifier output costs as much as its own capacitance to ground.
 
+Preamplifier hold figure after the trim cascodes
+------------------------------------------------
+
+With this revision's comparator schematic (trim cascodes, VCASC, one inverter a switch pair), preamp_hold reads 62.0 mV at ss_cold against its
+56 mV row (42.2 mV before; 17 and 13 mV at tt and ff_hot), in the clean-clone CI run of c36acc0 and in
+an adc run at ss_cold with the band-limit capacitors at 4.8 fF (61.9 mV). Neither the capacitors nor
+the cascodes are the cause: a scratch copy with each cascode replaced by 1 Ohm read 59.8 mV. The cause
+is not traced yet, and the row stands in signoff/pending.
+
 Trim reference follower out of headroom
 ---------------------------------------
 

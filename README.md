@@ -29,31 +29,32 @@ All figures below are from the schematic, simulated in ngspice 45 with the kit's
 SAR logic acting through d_cosim and Verilator behind the kit's buffer cells, and estimated wire loads
 on every block but the comparator (see The drawn core). The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The figures come from
-single-bench runs of this revision (`signoff sim signoff/rutile.toml BENCH --corner NAME`); CI's
-`signoff run` writes the whole table to build/signoff/rutile/spec/table.md, with the offset rows over
-their six mismatch samples at each corner.
+the clean-clone CI run of revision 29371d6 (`signoff run signoff/rutile.toml`, whose whole table is
+build/signoff/rutile/spec/table.md), with the offset rows over their six mismatch samples at each corner.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.359 | 0.617 | 0.697 |
-| trim code and DONE clock of the adc run, one mismatch draw a corner | | 36, 54 | 37, 54 | 37, 54 |
-| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.107 | 0.364 | 0.512 |
-| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 56 mV | 17.0 | 42.2 | 12.2 |
-| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 0.506 | |
-| input_noise, estimate (noise) | 0.6 mV rms | 0.459 | 0.341 | 0.593 |
-| kickback held on the top plates (kickback) | 1.0 mV | 0.0007 | | |
+| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.544 | 0.730 | 0.553 |
+| trim code and DONE clock of the adc run, one mismatch draw a corner | | 35, 54 | 36, 54 | 35, 54 |
+| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.241 | 0.238 | 0.735 |
+| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 56 mV | 19.4 | 61.9, missed | 12.8 |
+| offset_trimmed, worst of six samples (offset) | 2.0 mV | 0.781 | 0.699 | 0.974 |
+| offset before trim over the six samples (offset) | | -5.5 to 5.4 | -4.8 to 6.0 | -7.3 to 7.1 |
+| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 0.507 | |
+| input_noise, estimate (noise) | 0.6 mV rms | 0.454 | 0.333 | 0.594 |
+| kickback held on the top plates (kickback) | 1.0 mV | 0.0007 | 0.001 | 0.0007 |
 | sampler_ron, worst over 0.4 to 1.4 V (sampler, own row) | 250 Ohm | 114.8 | 114.1 | 114.2 |
 | sampler_ron_spread (sampler, own row) | 60 Ohm | 10.8 | 15.1 | 9.4 |
 | sampler_vstress, largest voltage across a sampler device (sampler, own row) | 2.03 V | 1.920 | 1.928 | 2.024 |
 | tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -83.3 | -88.4 | -89.7 |
 
-supply_current at tt is 155.6 uA against 250 uA (107.4 uA analog, with the kit drivers of the logic
-outputs and the 5 uA of the trim reference's follower, plus 48.3 uA of kit-cell logic; signoff sim,
-schematic). The offset rows (offset_trimmed, its stretch row and done_clocks) are judged by CI only. make mc gives the offset over 30 seeds at tt (below). The noise figure is an estimate from .noise
-of the preamplifier with its latch load and of the latch at its input, referred to the comparator
-input, because ngspice has no periodic noise analysis and its devices are silent in transient. It sits
-close to its limit at ff_hot because the comparator's schematic no longer carries estimated wire loads,
-which narrowed the preamplifier's noise bandwidth.
+supply_current at tt is 166.2 uA against 250 uA (the same run), 10 uA more than before for the trim
+cascodes' VCASC line. done_clocks is 54 in every sample. preamp_hold at ss_cold is missed with this
+revision's comparator and stands in signoff/pending (doc/design_failures.rst). The noise figure is an
+estimate from .noise of the preamplifier with its latch load and of the latch at its input, referred
+to the comparator input, because ngspice has no periodic noise analysis and its devices are silent in
+transient. At ff_hot it sits close to its limit because the comparator's schematic carries no wiring,
+only its drawn 4.8 fF band-limit capacitors.
 
 Full scale is set by the fit gain of the adc run, because every DAC step divides by the total top-plate
 capacitance with its parasitic:
@@ -64,9 +65,8 @@ capacitance with its parasitic:
 | ss_cold | 1.018 | ±0.982 V |
 | ff_hot | 1.038 | ±0.964 V |
 
-The gains come from the adc bench runs named above (signoff sim, schematic, one mismatch draw); the
-ss_cold one is that of `make sim CORNER=ss TEMP=-40`, which repeated the ss_cold adc run's trim code
-37 and largest error 0.617 LSB.
+The gains come from the adc runs of the same CI run (schematic, one mismatch draw a corner), and equal
+those of the revision before the trim cascodes.
 
 ### Offset over 30 seeds
 
@@ -145,11 +145,12 @@ schematic. doc/design_failures.rst records the three drawn cores with their figu
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times are wall-clock times of single runs inside the
-clean-clone CI run of the previous revision (226627d) on an 8-core machine, with up to eight runs side
-by side, which took 25.8 minutes and 159 CPU-minutes in all. The offset bench has since been shortened
-from fifteen conversions after calibration to twelve, and one sample then took 5.2 min with only one
-other run beside it (signoff sim at ff_hot).
+Each ngspice run is single-threaded. The clean-clone CI run of revision 29371d6 on an 8-core machine
+took 29.2 minutes and 159.5 CPU-minutes (user time of the whole .ci/run), over the 150 CPU-minute
+budget, with a scratch adc run beside it for about five minutes. The run before it, of c36acc0 with six
+conversions in each offset loop, took 145.5 CPU-minutes up to the end of the rutile configuration. The
+times below are wall-clock times of single runs inside the clean-clone CI run of revision 226627d,
+with up to eight runs side by side; they were not measured again.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|

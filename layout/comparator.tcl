@@ -1173,23 +1173,6 @@ proc shifted {pin dx dy} {
     return [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# Via stack from a pin's layer up to metal3
-proc up_to_metal3 {layer x y} {
-    switch $layer {
-        metal1 {
-            via1 $x $y
-            via2 $x $y
-        }
-        metal2 {
-            via2 $x $y
-        }
-        metal3 {}
-        default {
-            error "pin on $layer, expected metal1 to metal3"
-        }
-    }
-}
-
 proc top_label {name layer x0 y0 x1 y1 {index 0}} {
     if {$x1 > $x0 && $y1 > $y0} {
         rect $layer $x0 $y0 $x1 $y1

@@ -33,7 +33,8 @@ einn inn_source 0 vol = 'vcm - v(diff)/2'
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-.tran 0.1n 2.75u
+* A 1 ns step limit in place of 0.1 ns changed no code of the adc run at tt, in half the time
+.tran 0.1n 2.75u 0 1n
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
+* KLU SOLVER
+* With the extracted comparator the default sparse solver took half as long again in the
+* offset bench
+.option klu
+
 * CIRCUITS
 .include ../circuits/sampler.sp
 .include ../circuits/cdac.sp
 .include ../circuits/calswitch.sp
-.include ../circuits/preamp.sp
-.include ../circuits/trimdac.sp
-.include ../circuits/strongarm.sp
-.include ../circuits/srlatch.sp
 .include ../circuits/bias.sp
 .include ../circuits/clkbuf.sp
 .include ../circuits/comparator.sp

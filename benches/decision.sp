@@ -1,10 +1,8 @@
 * Rutile decision bench: comparator on the DAC top plates, 1 mV after a small and a full-scale decision
 
+.option klu
+
 .include ../circuits/cdac.sp
-.include ../circuits/preamp.sp
-.include ../circuits/trimdac.sp
-.include ../circuits/strongarm.sp
-.include ../circuits/srlatch.sp
 .include ../circuits/comparator.sp
 .include ../circuits/bias.sp
 .include ../circuits/clkbuf.sp
@@ -90,7 +88,8 @@ xcomp topp topn comp lclk sample cal t5 t4 t3 t2 t1 t0 nbias ntrim vcasc vdd 0 c
 cclkl_pins clkl 0 62f
 ccomp_pins comp 0 5f
 
-.tran 5p 63n
+* A 20 ps step limit moves the decision times by under 1% against 5 ps, in a fifth of the time
+.tran 5p 63n 0 20p
 .save v(lclk) v(comp) v(topp) v(topn) v(vdd)
 
 .control

@@ -1,9 +1,5 @@
 * Rutile noise bench: comparator input noise, an estimate from .noise
 
-.include ../circuits/preamp.sp
-.include ../circuits/trimdac.sp
-.include ../circuits/strongarm.sp
-.include ../circuits/srlatch.sp
 .include ../circuits/comparator.sp
 .include ../circuits/bias.sp
 

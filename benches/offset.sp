@@ -43,7 +43,9 @@ einn inn_source 0 vol = 'vcm - v(vx)/2'
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-.tran 0.1n {ttrimmed+5*tconv+40n}
+* A 1 ns step limit in place of 0.1 ns gave the same trim code, and offsets within 25 uV, at
+* ss_cold in 60% of the time
+.tran 0.1n {ttrimmed+5*tconv+40n} 0 1n
 
 .control
 set num_threads=1

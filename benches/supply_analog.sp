@@ -21,7 +21,8 @@ einn inn_source 0 vol = 'vcm - v(diff)/2'
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-.tran 0.1n 0.93u
+* The adc bench's 1 ns step limit, which changed none of its codes at tt
+.tran 0.1n 0.93u 0 1n
 
 .control
 set num_threads=1

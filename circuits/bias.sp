@@ -44,8 +44,8 @@ xzero reference compensation VSS sky130_fd_pr__res_high_po_0p35 L=40
 xcompensation compensation VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 
 * TRIM CASCODE GATES
-* 10 uA through twice the preamplifier load length puts VCASC about 0.3 V under VDD at
-* every corner, tracking the loads. That keeps the cascodes in saturation with their
+* 10 uA through about 33 kOhm of the loads' resistor puts VCASC about 0.3 V under VDD
+* at every corner, tracking the loads. That keeps the cascodes in saturation with their
 * sources 0.3 V or more above ground at ss_cold. The capacitor holds the line against
 * the cascodes' kick at each full-scale decision.
 xcascode_load VDD VCASC VSS sky130_fd_pr__res_high_po_0p35 L=31

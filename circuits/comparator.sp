@@ -10,14 +10,6 @@ xtrim outp outn T5 T4 T3 T2 T1 T0 CAL NTRIM VCASC VDD VSS trimdac
 xlatch outp outn latch_p latch_n LCLK VDD VSS strongarm
 xhold latch_n latch_p q q_b VDD VSS srlatch
 
-* BAND LIMIT
-* About 4.8 fF a side narrows the noise bandwidth of the preamplifier outputs, which the
-* schematic needs while it carries no wiring. More holds too much of a full-scale sample
-* past the output short (preamp_hold at ss_cold). Drawn beside the output jogs, under the
-* preamplifier.
-xbandp outp VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-xbandn outn VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-
 * OUTPUT BUFFER
 xbuffer_n COMP q_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuffer_p COMP q_b VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

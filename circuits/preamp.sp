@@ -25,9 +25,10 @@ xtail15 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.
 xtail16 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOADS
-* 15.4 kOhm sets the gain near 5, at most 6 at ss_cold
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=14.4
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=14.4
+* About 11 kOhm sets the gain near 4. A longer load left the drawn outputs, with their
+* wiring, too slow to shed a full-scale decision before the next latch edge at ss_cold.
+xloadp VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=10.5
+xloadn VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=10.5
 
 * OUTPUT SHORT DURING TRACKING
 * PMOS because the outputs sit within 0.5 V of VDD, where an NMOS is off at ss_cold.

@@ -198,14 +198,46 @@ Magic's coupling between parallel wires falls off slowly: two 32 um metal3 lines
 0.37 um, 1.7 fF at 1 um and 0.44 fF at 5 um (a test cell extracted with the same rules), so any
 track beside a preamplifier output costs as much as its own capacitance to ground.
 
+Fourth drawn core: shorter loads and balanced outputs
+-----------------------------------------------------
+
+Two causes were left, and both were traced on scratch copies of the `make pex` deck at ss_cold,
+with the differential preamplifier output printed before each latch edge, outside CI.
+
+- The outputs were too slow. Between 18 and 19.9 ns the extracted outputs relaxed with a time
+  constant of 0.65 to 0.85 ns, against 0.3 ns on the schematic, from -86 mV at 18 ns to -2.6 mV at
+  19.9 ns where +5.7 mV was due. With the loads at l = 10.5 instead of 14.4 (about 11 kOhm, gain
+  near 4) and without the band-limit capacitors, the memory left at the edge fell to 1 to 2 mV.
+- The latch still decided wrongly, because the two outputs carried unequal capacitance to the rails
+  (outn 1.7 fF more to VSS and 0.75 fF more to VDD, most of it in the switch bands). At each latch
+  edge the StrongARM pulls its input pair's sources down, which kicks both outputs through the
+  gate capacitance, and the unequal loads turn that common-mode kick into a few mV of differential
+  signal. A stepped-input bench put the drawn latch's trip point at +3.9 mV at its input, against
+  +1.4 mV on the schematic. Averaging the capacitances of each mirrored pair of nets in the netlist
+  made every decision correct, and averaging those of outp and outn alone was as good.
+
+The core now has the shorter loads, no band-limit capacitors (the extracted wiring narrows the
+noise bandwidth instead: 0.526 mV at ff_hot, extracted) and a metal2 plate of OUTP over a metal1
+plate of VSS under the preamplifier, 2 um long, which evens the two outputs' capacitance to the
+rails within 0.1 fF. The decision bench on the extracted core then gives 1.69 ns at ss_cold, 0.94
+ns at tt and 0.68 ns at ff_hot. With 0.5 fF added to either output in a scratch copy it still gives
+1.82 and 1.59 ns at ss_cold.
+
 Preamplifier hold figure after the trim cascodes
 ------------------------------------------------
 
-With this revision's comparator schematic (trim cascodes, VCASC, one inverter a switch pair), preamp_hold reads 62.0 mV at ss_cold against its
-56 mV row (42.2 mV before; 17 and 13 mV at tt and ff_hot), in the clean-clone CI run of c36acc0 and in
-an adc run at ss_cold with the band-limit capacitors at 4.8 fF (61.9 mV). Neither the capacitors nor
-the cascodes are the cause: a scratch copy with each cascode replaced by 1 Ohm read 59.8 mV. The cause
-is not traced yet, and the row stands in signoff/pending.
+With the comparator of revision 29371d6, preamp_hold read 62.0 mV at ss_cold against its 56 mV row
+(42.2 mV on e0c36b7). An operating point of the comparator alone at ss_cold, with 0.912 V between the
+inputs and SAMPLE high, gives 59 mV between the outputs with either revision's circuits, so the row
+had never held in steady state. The 42.2 mV of the earlier adc run was read while the bias lines
+were still recovering from the sampler's switching, and the cascodes' extra sinks on IBIAS took that
+away. The output short is a PMOS between outputs that sit only about 0.46 V under VDD at ss_cold,
+so its resistance with the fully steered 40 uA sets the figure.
+
+The shorter loads of the fourth drawn core (below) raise the output common mode by about 0.12 V at
+ss_cold, and the same operating point then gives 28.7 mV. The adc run on the extracted core reads
+33.5 mV at ss_cold and 16.0 mV at tt (`signoff sim`, extracted). The row now stands at 38 mV, one
+tenth of the smaller saturated swing of the shorter loads (388 mV at ff_hot).
 
 Trim reference follower out of headroom
 ---------------------------------------

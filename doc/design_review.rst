@@ -211,9 +211,32 @@ decision deck, outside CI.
        several ns, so the next decision sees 10 to 30 mV of memory at the preamplifier output.
      - breaks the decision row
      - A cascode (W=0.84 L=0.5) between each group line and its switches, gated by VCASC from the bias
-       block (10 uA through a res_high_po of twice the load length, about 0.3 V under VDD at every
+       block (10 uA through a res_high_po of l = 31, about 0.3 V under VDD at every
        corner, 0.5 pF to VSS). The group lines sit 0.30 V (g32) and more above ground at ss_cold, the
        cascodes stay in saturation with the outputs at their lowest (0.80 V), and the lines move by
        2 mV at ss_cold and 6 mV at ff_hot.
-     - decision bench on the extracted core (`make pex`, signoff/comparator.toml, pending); every
-       converter row in CI on the schematic, which carries the cascodes and VCASC
+     - decision bench on the extracted core (signoff/comparator.toml, core_decision_time); every
+       converter row in CI on the extracted core
+   * - C2
+     - With 21 to 25 fF of wiring a side, the extracted preamplifier outputs relax with 0.65 to 0.85 ns
+       at ss_cold, and a full-scale decision still leaves 8 to 9 mV at the next latch edge, more than
+       the 1 mV input's 5.7 mV. The same PMOS output short leaves 59 mV between the outputs at the
+       hold instant at ss_cold in steady state, because the outputs sit only 0.46 V under VDD.
+     - breaks the decision row and preamp_hold
+     - Loads of l = 10.5 (about 11 kOhm): gain near 4, output common mode 0.12 V higher, 1 to 2 mV of
+       memory at the edge, 28.7 mV at the hold instant in steady state. The band-limit capacitors go,
+       since the extracted wiring narrows the noise bandwidth (0.526 mV at ff_hot, extracted). The
+       trim range and step referred to the input are the trim currents over the pair's gm, and do not
+       move with the load.
+     - decision, preamp_hold and input_noise rows, every corner, on the extracted core
+   * - C3
+     - At each latch edge the StrongARM kicks both preamplifier outputs down through its input pair's
+       gate capacitance. The drawn outn carried 1.7 fF more to VSS and 0.75 fF more to VDD than outp,
+       which turned the common-mode kick into a few mV of differential signal, and the latch's trip
+       point sat at +3.9 mV at its input against +1.4 mV on the schematic.
+     - breaks the decision row
+     - A metal2 plate of OUTP over a metal1 plate of VSS under the preamplifier evens the rail
+       capacitance of the two outputs within 0.1 fF. With 0.5 fF more on either output (scratch copy)
+       the decision time at ss_cold is 1.82 or 1.59 ns.
+     - decision bench on the extracted core at every corner; the table of extracted capacitances
+       read from `make pex`'s netlist

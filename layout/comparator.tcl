@@ -792,7 +792,8 @@ proc draw_comparator_preamp {} {
     set ring_top 8.35
     set short_x 14.8
     set resistor_x 18.4
-    set resistor_y 14.25
+    set load_l 10.5
+    set resistor_y [expr {7.05 + $load_l / 2.0}]
 
     matched_cell comparator_preamp
 
@@ -911,19 +912,20 @@ proc draw_comparator_preamp {} {
     # Extract before a full DRC or a GDS write in the same Magic session, because
     # either one makes a later extraction lose these resistors.
     matched_device loads sky130_fd_pr__res_high_po_0p35 $resistor_x $resistor_y \
-        [dict create w 0.35 l 14.4 nx 4 guard 1]
-    set ring_low [expr {$resistor_y - 9.845}]
-    set ring_high [expr {$resistor_y + 9.845}]
+        [dict create w 0.35 l $load_l nx 4 guard 1]
+    set head [expr {$load_l / 2.0 - 0.055}]
+    set ring_low [expr {$resistor_y - $load_l / 2.0 - 2.645}]
+    set ring_high [expr {$resistor_y + $load_l / 2.0 + 2.645}]
     foreach offset {-1.245 1.245} {
         set x [expr {$resistor_x + $offset}]
-        matched_rect metal1 [expr {$x - 0.125}] [expr {$resistor_y + 7.145}] [expr {$x + 0.125}] [expr {$ring_high + 0.1}]
+        matched_rect metal1 [expr {$x - 0.125}] [expr {$resistor_y + $head}] [expr {$x + 0.125}] [expr {$ring_high + 0.1}]
         matched_mcon $x $ring_high
-        matched_rect metal1 [expr {$x - 0.125}] [expr {$ring_low - 0.1}] [expr {$x + 0.125}] [expr {$resistor_y - 7.145}]
+        matched_rect metal1 [expr {$x - 0.125}] [expr {$ring_low - 0.1}] [expr {$x + 0.125}] [expr {$resistor_y - $head}]
         matched_mcon $x $ring_low
     }
     foreach offset {-0.415 0.415} {
         set x [expr {$resistor_x + $offset}]
-        matched_rect metal1 [expr {$x - 0.125}] [expr {$resistor_y + 7.145}] [expr {$x + 0.125}] [expr {$height - 0.2}]
+        matched_rect metal1 [expr {$x - 0.125}] [expr {$resistor_y + $head}] [expr {$x + 0.125}] [expr {$height - 0.2}]
     }
     matched_mcon [expr {$resistor_x - 1.9}] $ring_low
     matched_rect metal1 [expr {$resistor_x - 2.045}] 0.2 [expr {$resistor_x - 1.755}] $ring_low
@@ -1189,6 +1191,19 @@ proc place_turned {cell x y} {
     getcell $cell v child 0 0 parent [um $x] [um $y]
 }
 
+# OUTPUT BALANCE
+# OUTN picks up about 1.3 fF more to the rails than OUTP in the switch bands. A metal2
+# plate of OUTP over a metal1 plate of VSS, under the preamplifier, evens them, because
+# the StrongARM's common-mode kick at each latch edge turns any difference into offset.
+proc balance_outp {x track_y trim_top} {
+    global balance_length
+    set y0 [expr {$trim_top + 0.1}]
+    set y1 [expr {$y0 + 1.0}]
+    vwire metal2 $x $y0 $track_y
+    rect metal2 [expr {$x - $balance_length}] $y0 [expr {$x + 0.13}] $y1
+    rect metal1 [expr {$x - $balance_length - 0.3}] [expr {$trim_top - 0.2}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
+}
+
 proc draw_comparator {} {
     global band tracks
 
@@ -1279,25 +1294,6 @@ proc draw_comparator {} {
         matched_via3 $x $lower
     }
 
-    # BAND-LIMIT CAPACITORS
-    # Under the preamplifier, turned so that each top plate leaves towards its output's
-    # jog. The bottom plates are joined and reach the trim DAC's VSS rail.
-    set cap_x [expr {$pre_right - 6.0}]
-    set band_caps [dict create outp [expr {$trim_top + 4.8}] outn [expr {$trim_top + 2.0}]]
-    set cap_params [dict create w 1.4 l 1.4 wmin 1.0 lmin 1.0]
-    foreach net {outp outn} x [list [expr {$pre_right + 0.6}] [expr {$pre_right + 1.4}]] {
-        set y [dict get $band_caps $net]
-        matched_device band_$net sky130_fd_pr__cap_mim_m3_1 $cap_x $y $cap_params 180
-        matched_rect metal4 [expr {$cap_x + 0.805}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
-        via3 $x $y
-        via2 $x $y
-    }
-    matched_rect metal3 [expr {$cap_x - 1.57}] [expr {$trim_top + 2.8}] [expr {$cap_x + 1.57}] [expr {$trim_top + 4.0}]
-    set tie_x [expr {$cap_x - 0.7}]
-    matched_via2 $tie_x [expr {$trim_top + 3.5}]
-    matched_via1 $tie_x [expr {$trim_top + 3.5}]
-    vwire metal1 $tie_x [expr {$trim_top - 0.4}] [expr {$trim_top + 3.66}] 0.29
-
     # PREAMPLIFIER OUTPUTS
     # OUTP drops to the lower band's track and OUTN rises to the upper one's. Both tracks
     # then run past the bands and turn to the StrongARM input tracks.
@@ -1313,7 +1309,10 @@ proc draw_comparator {} {
         }
         set y [expr {($y0 + $y1) / 2.0}]
         hwire metal2 $y $x1 [expr {$x + 0.13}] [expr {$y1 - $y0}]
-        vwire metal2 $x [expr {min($track_y, [dict get $band_caps $net])}] [expr {max($y, $track_y)}]
+        vwire metal2 $x [expr {min($track_y, $y)}] [expr {max($y, $track_y)}]
+        if {$net eq "outp"} {
+            balance_outp $x $track_y $trim_top
+        }
         via2 $x $track_y
         hwire metal3 $track_y [expr {$x - 0.165}] $band_x
         hwire metal3 $track_y $band_end_x [expr {$turn_x + 0.165}]
@@ -1402,6 +1401,7 @@ proc draw_comparator {} {
 }
 
 # MAIN
+set balance_length 2.0
 
 draw_comparator
 load comparator -silent

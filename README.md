@@ -130,18 +130,18 @@ floorplan puts the preamplifier, two switch bands and the StrongARM row over the
 - The StrongARM is mirror-symmetric with the nets swapped: inputs A B B A (tail) B A A B between
   dummies, its latch nodes and inputs on tracks with equal neighbours, LCLK from the top at the centre.
   The SR latch is mirror-symmetric about its middle.
-- The two band-limit capacitors sit under the preamplifier.
+- A metal2 plate of OUTP over a metal1 plate of VSS, under the preamplifier, evens the two outputs'
+  capacitance to the rails. The StrongARM kicks both outputs at each latch edge, and unequal loads
+  would turn that kick into offset (doc/design_failures.rst, fourth drawn core).
 
 The cell is 103.4 x 66.6 um (6890 um2, from the GDS). doc/comparator_layout.png is written from the GDS
 by scripts/layout_png.py (`make layout-png`).
 
 `signoff run signoff/comparator.toml` finds zero DRC errors (the kit's KLayout deck and Magic's full
-rules) and an LVS match, and the planted layout fault (a StrongARM input finger left out) fails LVS.
-The extracted core does not yet meet its decision row at ss_cold. After a full-scale decision the
-preamplifier outputs still hold 4 to 9 mV of it at the next latch edge (output time constant about
-0.6 ns with 21 to 25 fF of wiring a side), and the latch decides with a few mV of offset in the
-channel. The row stands in signoff/pending, and signoff/rutile.toml still simulates the comparator's
-schematic. doc/design_failures.rst records the three drawn cores with their figures.
+rules) and an LVS match, runs the decision bench on the extracted core at every corner, and the
+planted layout fault (a StrongARM input finger left out) fails LVS. signoff/rutile.toml simulates the
+comparator from the same GDS, extracted with capacitance, in every bench that holds it.
+doc/design_failures.rst records the four drawn cores with their figures.
 
 ## CPU time
 

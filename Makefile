@@ -73,7 +73,7 @@ mc: cosim
 	$(call bench_copy,$(RUN_MC))
 	for seed in $$(seq 1 $(SEEDS)); do \
 	  printf '%s\n' "* offset at tt, seed $$seed" ".lib $(MODELS) tt_mm" ".temp 27" ".option seed=$$seed" \
-	    ".include benches/offset.sp" ".param vdd=1.8 tclkq=0.35n" ".end" > $(RUN_MC)/offset_$$seed.sp; done
+	    ".include benches/offset.sp" ".param vdd=1.8 tclkq=0.35n untrimmed_loop=1" ".end" > $(RUN_MC)/offset_$$seed.sp; done
 	@$(PYTHON) scripts/mc_table.py --header
 	@cd $(RUN_MC) && seq 1 $(SEEDS) | xargs -P $(JOBS) -I{} sh -c \
 	  'ngspice -b offset_{}.sp > offset_{}.log 2>&1; $(PYTHON) $(CURDIR)/scripts/mc_table.py . {} --row || echo "{}: no figures, see $(RUN_MC)/offset_{}.log"'

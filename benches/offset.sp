@@ -23,14 +23,17 @@ vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {vdd})
 * OFFSET TRACKING LOOPS
 * After calibration the converter runs on, and each DVALID pulse moves the
 * differential input vx towards the point where the sign decision flips, by a
-* step that halves every conversion. Five conversions from 4 mV leave vx within
-* 250 uV of the trimmed offset. TRIM_MID then holds the trim at code 32, with the
-* half-step unit off as in every conversion, and five conversions from 16 mV find
-* the untrimmed offset within 1 mV over +-31 mV. The loops are bench equipment.
-* Five rather than six each keeps CI within its CPU budget.
+* step that halves every conversion. Four conversions from 2 mV leave vx within
+* 250 uV of the trimmed offset and reach 3.75 mV, so a trim that misses 2 mV still
+* reads as a miss. TRIM_MID then holds the trim at code 32, with the half-step unit
+* off as in every conversion, and five conversions from 16 mV find the untrimmed
+* offset within 1 mV over +-31 mV. The loops are bench equipment. The untrimmed loop
+* runs only with untrimmed_loop=1, which make mc sets, since CI's samples judge the
+* trimmed offset alone and the loop costs a third of each run.
+.param untrimmed_loop=0
 .param tconv=120n cloop=1p
-.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+4*tconv+9n}
-.param step_trimmed=4m step_untrimmed=16m
+.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+3*tconv+9n}
+.param step_trimmed=2m step_untrimmed=16m
 bloop_trimmed 0 vx i = 'cloop*step_trimmed/10n * exp(-max(time-tfirst+5n, 0)*0.693147/tconv)
 + * (time < ttrimmed) * v(dvalid)/vdd * (1 - 2*v(d9)/vdd)'
 bloop_untrimmed 0 vx i = 'cloop*step_untrimmed/10n * exp(-max(time-ttrimmed-tconv+15n, 0)*0.693147/tconv)
@@ -38,6 +41,7 @@ bloop_untrimmed 0 vx i = 'cloop*step_untrimmed/10n * exp(-max(time-ttrimmed-tcon
 cloop vx 0 {cloop}
 rloop vx 0 1e12
 vtrim_mid trim_mid 0 pwl(0 0 {ttrimmed} 0 {ttrimmed+0.1n} {vdd})
+vuntrimmed untrimmed_flag 0 {untrimmed_loop}
 einp inp_source 0 vol = 'vcm + v(vx)/2'
 einn inn_source 0 vol = 'vcm - v(vx)/2'
 rinp inp_source inp 1k
@@ -45,11 +49,11 @@ rinn inn_source inn 1k
 
 * A 1 ns step limit in place of 0.1 ns gave the same trim code, and offsets within 25 uV, at
 * ss_cold in 60% of the time
-.tran 0.1n {ttrimmed+5*tconv+40n} 0 1n
+.tran 0.1n {ttrimmed+untrimmed_loop*5*tconv+40n} 0 1n
 
 .control
 set num_threads=1
-save vdd rst_n vx dvalid done d9 t5 t4 t3 t2 t1 t0 trim_mid
+save vdd rst_n vx dvalid done d9 t5 t4 t3 t2 t1 t0 trim_mid untrimmed_flag
 run
 
 meas tran supply find v(vdd) at=1.1u
@@ -64,8 +68,8 @@ let tcode = tforce - 5n
 meas tran trim_code find trim at=$&tcode
 
 * AFTER TRIM
-* Five loop updates after DONE, read 15 ns after the fifth
-meas tran tupdate when v(dvalid)=$&half rise=5 td=$&tdone
+* Four loop updates after DONE, read 15 ns after the fourth
+meas tran tupdate when v(dvalid)=$&half rise=4 td=$&tdone
 let tread = tupdate + 15n
 let early = tforce - tread
 meas tran vx_trimmed find v(vx) at=$&tread
@@ -73,18 +77,25 @@ let vos_signed_mv = vx_trimmed*1000
 let vos_mv = abs(vos_signed_mv)
 
 * BEFORE TRIM
-* Five more updates at code 32, read 15 ns after the last
-meas tran tuntrimmed when v(dvalid)=$&half rise=5 td=$&tforce
-let tread = tuntrimmed + 15n
-meas tran vx_untrimmed find v(vx) at=$&tread
-let vos_untrimmed_mv = vx_untrimmed*1000
+* Five more updates at code 32, read 15 ns after the last, when the loop ran
+meas tran untrimmed_run find v(untrimmed_flag) at=1u
+if untrimmed_run gt 0.5
+  meas tran tuntrimmed when v(dvalid)=$&half rise=5 td=$&tforce
+  let tread = tuntrimmed + 15n
+  meas tran vx_untrimmed find v(vx) at=$&tread
+  let vos_untrimmed_mv = vx_untrimmed*1000
+else
+  let vos_untrimmed_mv = 0
+end
 
 * The loops must have run in step with the conversions, and the untrimmed
 * offset must lie inside the second loop's reach
 if (abs(early) lt 4n) & (abs(vos_untrimmed_mv) lt 31)
   print vos_signed_mv
   print vos_mv
-  print vos_untrimmed_mv
+  if untrimmed_run gt 0.5
+    print vos_untrimmed_mv
+  end
 else
   echo "offset bench: a loop fell out of step with DVALID, or the untrimmed offset lies beyond 31 mV, no figure printed"
 end

@@ -185,7 +185,7 @@ Figures are schematic runs of `signoff sim signoff/rutile.toml BENCH --corner NA
      - wrong figure
      - The offset bench measures it in the same run and draw: after the trimmed offset, the trim is
        held at code 32 with the half-step unit off and the same tracking loop runs again.
-     - offset.vos_untrimmed_mv, printed by every offset run; make mc
+     - offset.vos_untrimmed_mv, printed by the offset bench when make mc sets untrimmed_loop=1; make mc
    * - R20
      - Full scale is short of 1.0 V because every DAC step divides by the total top-plate capacitance.
      - datasheet

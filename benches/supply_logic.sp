@@ -1,5 +1,7 @@
 * Rutile supply bench, second run: the SAR logic as kit cells on the first run's clock and decisions
 
+.option klu
+
 .include ../build/gates/sar_gates.sp
 
 .param vdd=1.8
@@ -57,8 +59,8 @@ xsar clkl rst_n comp sample cal latch_en up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 t5 t4 t3 t2 t1 t0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid done vdd 0 sar_gates
 
-* A 0.2 ns step limit halves the run against 0.1 ns, and moved the mean current by 0.06% at tt
-.tran 0.2n 0.93u
+* KLU and a 1 ns step limit moved the mean current by 0.1% against 0.2 ns on the sparse solver, at tt
+.tran 0.2n 0.93u 0 1n
 
 .control
 set num_threads=1

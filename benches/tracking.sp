@@ -47,7 +47,8 @@ vfall first_fall 0 {tsample_rise+ttrack}
 
 * At the default reltol the solver left spurs near -70 dBc of its own, so it is tightened
 .option reltol=1e-4
-.tran 0.1n {tstop}
+* A 1 ns step limit in place of 0.1 ns moved HD3 by 0.3 dB at tt, for CI time
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1

@@ -25,53 +25,55 @@ continuously, 12 clocks a conversion at 100 MHz.
 
 ## Results
 
-All figures below are from the schematic, simulated in ngspice 45 with the kit's combined models, the
-SAR logic acting through d_cosim and Verilator behind the kit's buffer cells, and estimated wire loads
-on every block but the comparator (see The drawn core). The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The figures come from
-the clean-clone CI run of revision 29371d6 (`signoff run signoff/rutile.toml`, whose whole table is
-build/signoff/rutile/spec/table.md), with the offset rows over their six mismatch samples at each corner.
+All figures below come from ngspice 45 with the kit's combined models and the SAR logic acting through
+d_cosim and Verilator behind the kit's buffer cells. The comparator is simulated from its drawn layout,
+extracted with capacitance by signoff (build/signoff/rutile/cells/comparator), in every bench that
+holds it; the other blocks are schematics with estimated wire loads. signoff's own table marks every
+row "on the schematic", although the comparator in them is the extracted netlist. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
+low). The figures come from the clean-clone CI run of revision 0c29107 (`signoff run
+signoff/rutile.toml`, whose whole table is build/signoff/rutile/spec/table.md), with the offset rows
+over their six mismatch samples at each corner.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.544 | 0.730 | 0.553 |
-| trim code and DONE clock of the adc run, one mismatch draw a corner | | 35, 54 | 36, 54 | 35, 54 |
-| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.241 | 0.238 | 0.735 |
-| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 56 mV | 19.4 | 61.9, missed | 12.8 |
-| offset_trimmed, worst of six samples (offset) | 2.0 mV | 0.781 | 0.699 | 0.974 |
-| offset before trim over the six samples (offset) | | -5.5 to 5.4 | -4.8 to 6.0 | -7.3 to 7.1 |
-| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 0.507 | |
-| input_noise, estimate (noise) | 0.6 mV rms | 0.454 | 0.333 | 0.594 |
-| kickback held on the top plates (kickback) | 1.0 mV | 0.0007 | 0.001 | 0.0007 |
+| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.555 | 0.961 | 0.427 |
+| trim code and DONE clock of the adc run, one mismatch draw a corner | | 33, 54 | 32, 54 | 34, 54 |
+| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.587 | 0.493 | 0.825 |
+| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 38 mV | 16.0 | 33.1 | 11.8 |
+| offset_trimmed, worst of six samples (offset) | 2.0 mV | 0.985 | 0.776 | 1.098 |
+| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 1.681 | |
+| input_noise, estimate (noise) | 0.6 mV rms | 0.396 | 0.304 | 0.526 |
+| kickback held on the top plates (kickback) | 1.0 mV | 0.0012 | 0.0022 | 0.0044 |
 | sampler_ron, worst over 0.4 to 1.4 V (sampler, own row) | 250 Ohm | 114.8 | 114.1 | 114.2 |
 | sampler_ron_spread (sampler, own row) | 60 Ohm | 10.8 | 15.1 | 9.4 |
 | sampler_vstress, largest voltage across a sampler device (sampler, own row) | 2.03 V | 1.920 | 1.928 | 2.024 |
-| tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -83.3 | -88.4 | -89.7 |
+| tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -83.6 | -92.7 | -90.6 |
 
-supply_current at tt is 166.2 uA against 250 uA (the same run), 10 uA more than before for the trim
-cascodes' VCASC line. done_clocks is 54 in every sample. preamp_hold at ss_cold is missed with this
-revision's comparator and stands in signoff/pending (doc/design_failures.rst). The noise figure is an
-estimate from .noise of the preamplifier with its latch load and of the latch at its input, referred
-to the comparator input, because ngspice has no periodic noise analysis and its devices are silent in
-transient. At ff_hot it sits close to its limit because the comparator's schematic carries no wiring,
-only its drawn 4.8 fF band-limit capacitors.
+supply_current at tt is 174.6 uA against 250 uA (the same run). done_clocks is 54 in every sample. The
+stretch row offset_trimmed_stretch (1 mV) is missed in two of the eighteen samples. The
+noise figure is an estimate from .noise of the preamplifier with its latch load and of the latch at
+its input, referred to the comparator input, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The extracted wiring on the preamplifier outputs sets its bandwidth.
+The offset bench of CI measures the trimmed offset only; the offset before trim is measured by
+`make mc`.
 
 Full scale is set by the fit gain of the adc run, because every DAC step divides by the total top-plate
 capacitance with its parasitic:
 
 | corner | fit gain (adc run) | full scale, differential |
 |---|---|---|
-| tt | 1.029 | ±0.972 V |
-| ss_cold | 1.018 | ±0.982 V |
-| ff_hot | 1.038 | ±0.964 V |
+| tt | 1.031 | ±0.970 V |
+| ss_cold | 1.020 | ±0.981 V |
+| ff_hot | 1.041 | ±0.961 V |
 
-The gains come from the adc runs of the same CI run (schematic, one mismatch draw a corner), and equal
-those of the revision before the trim cascodes.
+The gains come from the adc runs of the same CI run (one mismatch draw a corner).
 
 ### Offset over 30 seeds
 
-`make mc` over its 30 seeds at tt (schematic, on revision e0c36b7, before the trim cascodes and the
-redrawn core; not rerun since). Each seed runs the whole offset bench: cold start, reset
+`make mc` over its 30 seeds at tt (schematic, on revision e0c36b7, before the trim cascodes, the
+shorter preamplifier loads and the extracted core; not rerun since, so these figures are of that
+revision's circuit). Each seed runs the whole offset bench: cold start, reset
 1 us after the supply ramp, calibration from 1 V between the top plates, then the offset after trim and,
 at code 32 with the half-step unit off, before it. This run was made before the bench's tracking loops
 were shortened to save CI time, with seven conversions after trim (63 uV) and eight before it
@@ -95,13 +97,14 @@ specification's ranges, outside CI, with `signoff sim tests/crossings.toml BENCH
 (schematic). ss_cold is the slow and cold crossing. Fast and hot at low supply is ff at 1.62 V and
 85 C, and passives against transistors are ss transistors with res and cap low (1.62 V, -40 C) and ff
 transistors with res and cap high (1.98 V, 85 C). Every run passed. These runs were made on revision
-e0c36b7, before the trim cascodes and the redrawn core, and have not been repeated since.
+e0c36b7, before the trim cascodes, the shorter preamplifier loads and the extracted core, and have
+not been repeated since, so they are of that revision's circuit.
 
 | bench, figure | limit | ff, 1.62 V, 85 C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|
 | adc, largest code error | 2.0 LSB | 0.504 | 0.721 | 0.583 |
 | adc, trim code | | 36 | 37 | 36 |
-| adc, preamp_hold | 56 mV | 17.9 | 25.3 | 13.9 |
+| adc, preamp_hold | 56 mV then | 17.9 | 25.3 | 13.9 |
 | adc, converter offset | 1.5 codes | 0.110 | 0.369 | 0.399 |
 | sampler, Ron worst / spread | 250 / 60 Ohm | 148.5 / 18.4 | 119.9 / 18.3 | 111.0 / 8.1 |
 | sampler, vstress | 2.03 V | 1.737 | 1.898 | 2.021 |
@@ -139,29 +142,39 @@ by scripts/layout_png.py (`make layout-png`).
 
 `signoff run signoff/comparator.toml` finds zero DRC errors (the kit's KLayout deck and Magic's full
 rules) and an LVS match, runs the decision bench on the extracted core at every corner, and the
-planted layout fault (a StrongARM input finger left out) fails LVS. signoff/rutile.toml simulates the
+planted layout fault (a StrongARM input finger left out) fails LVS. Its decision time (core_decision_time)
+is 1.686 ns at ss_cold and 0.69 ns at ff_hot in the same CI run, against 3.0 ns. signoff/rutile.toml simulates the
 comparator from the same GDS, extracted with capacitance, in every bench that holds it.
 doc/design_failures.rst records the four drawn cores with their figures.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The clean-clone CI run of revision 29371d6 on an 8-core machine
-took 29.2 minutes and 159.5 CPU-minutes (user time of the whole .ci/run), over the 150 CPU-minute
-budget, with a scratch adc run beside it for about five minutes. The run before it, of c36acc0 with six
-conversions in each offset loop, took 145.5 CPU-minutes up to the end of the rutile configuration. The
-times below are wall-clock times of single runs inside the clean-clone CI run of revision 226627d,
-with up to eight runs side by side; they were not measured again.
+Each ngspice run is single-threaded. The clean-clone CI run of revision 0c29107 on an 8-core machine took
+24.7 minutes and 142.7 CPU-minutes (user time of the whole .ci/run). It is within the 150 CPU-minute budget. The two runs
+before it, on the same day and with the same extracted comparator, took 39.3 minutes and 240
+CPU-minutes (21c0fb3, with the untrimmed loop in every offset sample) and 30.1 minutes and 157.5
+CPU-minutes (99f3eb6, before the step limits of the tracking and kit-cell supply runs). With eight runs
+side by side each run is slower than alone: an offset sample of 21c0fb3 took 5.9 minutes alone at
+ss_cold and 9.2 to 10.5 minutes in CI.
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| adc | 4.0 min | 3.9 min | 3.9 min |
-| offset, each sample (fifteen conversions) | 7.0 min | 6.5 min | 6.2 min |
-| decision | | 1.1 min | |
-| noise | 1 s | 1 s | 1 s |
-| kickback | 1.5 min | 1.5 min | 1.4 min |
-| sampler | 6 s | 6 s | 6 s |
-| tracking | 2.7 min | 2.6 min | 2.7 min |
-| supply, channel run then kit-cell logic run | 7.5 min | | |
+Single runs on the extracted core, alone on the machine except where two ran side by side
+(`signoff sim`, or a copy of its deck):
+
+| bench | tt | ss_cold |
+|---|---|---|
+| adc, KLU, 1 ns step limit (copy of the deck) | 3.7 min | |
+| adc, sparse solver, 0.1 ns step limit | 9.9 min | 7.4 min |
+| offset, each sample, KLU, 1 ns step limit, four trimmed conversions (two side by side) | 4.3 min | |
+| offset, each sample, KLU, 1 ns step limit, both loops (copy of the deck) | | 5.9 min |
+| offset, each sample, sparse solver, 0.1 ns step limit, both loops (two side by side) | | 14.6 min |
+| the same on the comparator's schematic (two side by side) | | 11.7 min |
+| decision, KLU, 20 ps step limit (copy of the deck) | | 0.6 min |
+| decision, sparse solver, 5 ps step limit, extracted and schematic | | 2.6 and 3.1 min |
+| kickback, KLU, 50 ps step limit (copy of the deck) | | 0.9 min |
+| kickback, sparse solver, 10 ps step limit | | 3.5 min |
+| tracking, 1 ns step limit (beside the supply run) | 1.5 min | |
+| supply, channel run then kit-cell logic run, KLU and 1 ns step limits | 2.8 and 4.4 min | |
+| noise | | 5 s (ff_hot) |
 
 ## Sign-off
 
@@ -170,14 +183,15 @@ Icarus Verilog, Yosys, Magic, netgen and KLayout. Only a last line of SIGNOFF PA
 SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 The specification's limits are in signoff/rutile.limits.toml and signoff/comparator.limits.toml, copies
 of the locked files. signoff/rutile.toml adds the converter's benches, the project's own rows and the
-planted circuit fault, and signoff/comparator.toml judges the drawn comparator alone (DRC, LVS and the
+planted circuit fault, and simulates the comparator from its drawn layout, extracted with capacitance.
+signoff/comparator.toml judges the drawn comparator alone (DRC, LVS and the
 decision time on its extracted netlist) with the planted layout fault.
 
 | command | what it does |
 |---|---|
 | `make test` | builds the d_cosim library, the kit-cell netlists and the layout, runs the measurement tests and the logic tests, then `signoff run signoff/rutile.toml` and `signoff run signoff/comparator.toml`; this is what CI runs |
 | `make sim CORNER=ss TEMP=-40` | the adc bench at the lock corner of that process (tt, ss_cold or ff_hot, with its supply, passives and tclkq) through `signoff sim`, so its mismatch draw and codes are CI's; prints the corner, the trim code, the DONE clock and the eight codes with their fit. A TEMP or VDD off the corner is run and said to be no corner of the lock. An unknown CORNER, a TEMP outside -40 to 85 C, a VDD outside 1.62 to 1.98 V or a missing kit stops before any simulation |
-| `make mc` | the offset bench over 30 fixed seeds at tt (`SEEDS=N`), a line as each seed finishes, then the table of offset before trim, trim code and offset after trim, measured, with a summary; it runs its own header, so its draws are not those of CI's samples |
+| `make mc` | the offset bench over 30 fixed seeds at tt (`SEEDS=N`), a line as each seed finishes, then the table of offset before trim, trim code and offset after trim, measured, with a summary; it runs its own header on the comparator's schematic, not its extracted layout, so its draws are not those of CI's samples |
 | `make layout`, `make lvs`, `make pex` | the layout script to build/layout/comparator.gds, Magic extraction and netgen against circuits/comparator.sp, and a capacitance-only extraction with the decision bench rerun on it at ss_cold |
 | `make cosim`, `make gates`, `make logic-test` | the logic's parts alone |
 

@@ -1196,12 +1196,12 @@ proc place_turned {cell x y} {
 # plate of OUTP over a metal1 plate of VSS, under the preamplifier, evens them, because
 # the StrongARM's common-mode kick at each latch edge turns any difference into offset.
 proc balance_outp {x track_y trim_top} {
-    global balance_length
+    set length 2.0
     set y0 [expr {$trim_top + 0.1}]
     set y1 [expr {$y0 + 1.0}]
     vwire metal2 $x $y0 $track_y
-    rect metal2 [expr {$x - $balance_length}] $y0 [expr {$x + 0.13}] $y1
-    rect metal1 [expr {$x - $balance_length - 0.3}] [expr {$trim_top - 0.2}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
+    rect metal2 [expr {$x - $length}] $y0 [expr {$x + 0.13}] $y1
+    rect metal1 [expr {$x - $length - 0.3}] [expr {$trim_top - 0.2}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
 }
 
 proc draw_comparator {} {
@@ -1310,9 +1310,6 @@ proc draw_comparator {} {
         set y [expr {($y0 + $y1) / 2.0}]
         hwire metal2 $y $x1 [expr {$x + 0.13}] [expr {$y1 - $y0}]
         vwire metal2 $x [expr {min($track_y, $y)}] [expr {max($y, $track_y)}]
-        if {$net eq "outp"} {
-            balance_outp $x $track_y $trim_top
-        }
         via2 $x $track_y
         hwire metal3 $track_y [expr {$x - 0.165}] $band_x
         hwire metal3 $track_y $band_end_x [expr {$turn_x + 0.165}]
@@ -1323,6 +1320,7 @@ proc draw_comparator {} {
         hwire metal3 $input_y [expr {$turn_x - 0.165}] $strongarm_x
         top_label $net metal2 [expr {$x - 0.13}] [expr {min($y, $track_y) + 0.3}] [expr {$x + 0.13}] [expr {min($y, $track_y) + 0.6}]
     }
+    balance_outp [expr {$pre_right + 0.6}] $outp_track $trim_top
 
     # SUPPLIES
     # A metal1 strap beside the bands joins every VSS rail, and another the VDD rails
@@ -1401,7 +1399,6 @@ proc draw_comparator {} {
 }
 
 # MAIN
-set balance_length 2.0
 
 draw_comparator
 load comparator -silent

@@ -59,26 +59,21 @@ sim: sim-conditions cosim
 	@log=$$(ls $(SIM_RUNS)/*/run.log) && grep -E '^(trim_code|done_clocks|tdone|vin_[0-9]|code_[0-9])' $$log \
 	  && $(PYTHON) scripts/codefit.py $$log
 
-# make mc runs its own header, so its draws are not those of the CI samples.
-# A row is printed as each seed finishes, and the whole table at the end.
+# make mc runs the offset bench through signoff on the extracted comparator with the
+# untrimmed loop on. Its first six seeds are those of the CI samples at tt. A row is
+# printed as each seed finishes, and the whole table at the end.
 comma := ,
 RUN_MC := build/mc
+MC_STATUS := build/mc.status
 
-define bench_copy
-	rm -rf $(1) && mkdir -p $(1)/benches
-	ln -sfn $(CURDIR)/circuits $(1)/circuits
-	ln -sfn $(CURDIR)/build $(1)/build
-	for deck in benches/*.sp; do sed 's|$$ROOT|$(CURDIR)|g' $$deck > $(1)/$$deck; done
-endef
-
-mc: cosim
-	$(call bench_copy,$(RUN_MC))
-	for seed in $$(seq 1 $(SEEDS)); do \
-	  printf '%s\n' "* offset at tt, seed $$seed" ".lib $(MODELS) tt_mm" ".temp 27" ".option seed=$$seed" \
-	    ".include benches/offset.sp" ".param vdd=1.8 tclkq=0.35n untrimmed_loop=1" ".end" > $(RUN_MC)/offset_$$seed.sp; done
+mc: cosim layout
+	@test "$(SEEDS)" -ge 2 2>/dev/null || { echo "make mc: SEEDS=$(SEEDS) is not allowed; signoff sim draws 2 or more samples" >&2; exit 2; }
+	@rm -f $(MC_STATUS)
 	@$(PYTHON) scripts/mc_table.py --header
-	@cd $(RUN_MC) && seq 1 $(SEEDS) | xargs -P $(JOBS) -I{} sh -c \
-	  'ngspice -b offset_{}.sp > offset_{}.log 2>&1; $(PYTHON) $(CURDIR)/scripts/mc_table.py . {} --row || echo "{}: no figures, see $(RUN_MC)/offset_{}.log"'
+	@{ signoff sim signoff/rutile.toml offset --samples $(SEEDS) --corner tt --at untrimmed_loop=1 \
+	    -j $(JOBS) --out $(RUN_MC) > build/mc.log 2>&1; echo $$? > $(MC_STATUS); } & \
+	  $(PYTHON) scripts/mc_table.py $(RUN_MC) $(SEEDS) --follow $(MC_STATUS); wait
+	@test "$$(cat $(MC_STATUS))" = 0 || { tail -20 build/mc.log; echo "make mc: signoff sim failed, see build/mc.log" >&2; exit 1; }
 	@echo
 	$(PYTHON) scripts/mc_table.py $(RUN_MC) $(SEEDS)
 

@@ -90,8 +90,8 @@ cclkl_pins clkl 0 62f
 ccomp_pins comp 0 5f
 
 * A 20 ps step limit moves the decision times by under 1% against 5 ps, in a fifth of the time
-.tran 5p 63n 0 20p
-.save v(lclk) v(comp) v(topp) v(topn) v(vdd)
+.tran 5p 65n 0 20p
+.save v(clk) v(lclk) v(comp) v(topp) v(topn) v(vdd) v(xcomp.outp) v(xcomp.outn)
 
 .control
 set num_threads=1
@@ -119,6 +119,9 @@ let fall6 = 0
 meas tran edge2 when v(lclk)=$&half rise=2 > /dev/null
 meas tran edge4 when v(lclk)=$&half rise=4 > /dev/null
 meas tran edge6 when v(lclk)=$&half rise=6 > /dev/null
+meas tran clock2 when v(clk)=$&half rise=2 > /dev/null
+let latch_delay = (edge2-clock2)*1e9
+echo "latch edge after the CLK pin, ns: $&latch_delay"
 meas tran rise2 when v(comp)=$&half rise=1 td=19n > /dev/null
 meas tran rise4 when v(comp)=$&half rise=1 td=39n > /dev/null
 meas tran fall6 when v(comp)=$&half fall=1 td=59n > /dev/null
@@ -134,6 +137,24 @@ if valid gt 0
  echo "tdec_ns = $&worst"
 else
  echo "decision bench: a decision was missed or came too late, no figure printed"
+end
+
+* MEMORY SAMPLES
+* Preamplifier output and plates 0.1 ns before the edges of the paired decisions (20 and
+* 40 ns at +1 mV, 30 and 60 ns at -0.9 mV), for scripts/decision_memory.py
+let output_mv = (v(xcomp.outp)-v(xcomp.outn))*1000
+let edge3 = 0
+meas tran edge3 when v(lclk)=$&half rise=3 > /dev/null
+let sampled = (edge2 gt 19n) * (edge3 gt 29n) * (edge4 gt 39n) * (edge6 gt 59n)
+if sampled gt 0
+ foreach edge 2 3 4 6
+  let before = edge$edge - 0.1n
+  meas tran output find output_mv at=$&before > /dev/null
+  meas tran plates find top_mv at=$&before > /dev/null
+  echo "memory sample: edge $edge output_mv $&output plates_mv $&plates"
+ end
+else
+ echo "decision bench: a latch edge is missing, no memory samples"
 end
 .endc
 .end

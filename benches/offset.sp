@@ -23,16 +23,18 @@ vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {vdd})
 * OFFSET TRACKING LOOPS
 * After calibration the converter runs on, and each DVALID pulse moves the
 * differential input vx towards the point where the sign decision flips, by a
-* step that halves every conversion. Four conversions from 2 mV leave vx within
-* 250 uV of the trimmed offset and reach 3.75 mV, so a trim that misses 2 mV still
-* reads as a miss. TRIM_FORCE then holds the trim at code 32, with the half-step unit
-* off as in every conversion, and five conversions from 16 mV find the untrimmed
-* offset within 1 mV over +-31 mV. The loops are bench equipment. The untrimmed loop
-* runs only with untrimmed_loop=1, which make mc sets, since CI's samples judge the
-* trimmed offset alone and the loop costs a third of each run.
+* step that halves every conversion. Six conversions from 2 mV leave vx within
+* 61 uV of the trimmed offset and reach 3.8 mV, so a trimmed offset of 3 mV reads
+* as 3 mV and a trim that misses 2 mV reads as a miss. TRIM_FORCE then holds the
+* trim at code 32, with the half-step unit off as in every conversion, and five
+* conversions from 16 mV find the untrimmed offset within 1 mV over +-30 mV. The
+* steps are about 3% short of 2 mV and 16 mV because the decay runs on during each
+* DVALID pulse. The loops are bench equipment. The untrimmed loop runs only with
+* untrimmed_loop=1, which make mc sets, since CI's samples judge the trimmed offset
+* alone and the loop adds about a third to each run.
 .param untrimmed_loop=0
 .param tconv=120n cloop=1p
-.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+3*tconv+9n}
+.param tfirst={trelease+54*10n+tconv} ttrimmed={tfirst+5*tconv+9n}
 .param step_trimmed=2m step_untrimmed=16m
 bloop_trimmed 0 vx i = 'cloop*step_trimmed/10n * exp(-max(time-tfirst+5n, 0)*0.693147/tconv)
 + * (time < ttrimmed) * v(dvalid)/vdd * (1 - 2*v(d9)/vdd)'
@@ -58,7 +60,7 @@ rinn inn_source inn 1k
 
 * A 1 ns step limit in place of 0.1 ns gave the same trim code, and offsets within 25 uV, at
 * ss_cold in 60% of the time
-.tran 0.1n {ttrimmed+untrimmed_loop*5*tconv+40n} 0 1n
+.tran 0.1n {ttrimmed+untrimmed_loop*5*tconv+10n} 0 1n
 
 .control
 set num_threads=1
@@ -77,8 +79,8 @@ let tcode = tforce - 5n
 meas tran trim_code find trim at=$&tcode
 
 * AFTER TRIM
-* Four loop updates after DONE, read 15 ns after the fourth
-meas tran tupdate when v(dvalid)=$&half rise=4 td=$&tdone
+* Six loop updates after DONE, read 15 ns after the sixth
+meas tran tupdate when v(dvalid)=$&half rise=6 td=$&tdone
 let tread = tupdate + 15n
 let early = tforce - tread
 meas tran vx_trimmed find v(vx) at=$&tread
@@ -97,16 +99,16 @@ else
   let vos_untrimmed_mv = 0
 end
 
-* The loops must have run in step with the conversions, and the untrimmed
-* offset must lie inside the second loop's reach
-if (abs(early) lt 4n) & (abs(vos_untrimmed_mv) lt 31)
+* The loops must have run in step with the conversions, and the untrimmed loop
+* must not have ended at its reach, where every offset above 29.1 mV reads 30.03 mV
+if (abs(early) lt 4n) & (abs(vos_untrimmed_mv) lt 30)
   print vos_signed_mv
   print vos_mv
   if untrimmed_run gt 0.5
     print vos_untrimmed_mv
   end
 else
-  echo "offset bench: a loop fell out of step with DVALID, or the untrimmed offset lies beyond 31 mV, no figure printed"
+  echo "offset bench: a loop fell out of step with DVALID, or the untrimmed offset lies beyond 30 mV, no figure printed"
 end
 .endc
 

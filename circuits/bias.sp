@@ -10,48 +10,78 @@ xdiode3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2
 xdiode4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 kOhm to the tail gates filters the switching noise that couples back onto the line
 xgate_filter IBIAS NBIAS VSS sky130_fd_pr__res_high_po W=0.35 L=5
+* The tail's source swings 0.4 V into and out of a full-scale decision and kicks NBIAS
+* through the tail gates, and the line relaxed into the next decision. 2 pF holds it.
+xtail_hold NBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * TRIM REFERENCE CURRENT
-* The PMOS are wide so that the mirror output stays in saturation under the helper's
-* gate at ss_cold, 1.62 V, where it has about 0.15 V left.
-xsink pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdiode1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpdiode2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Half of 2.5 uA, about 0.31 uA for each of the four units at tt
-xpmirror reference pgate VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* One tail finger under an lvt cascode with its gate on IBIAS. The lower threshold leaves the
+* finger about 0.2 V of drain in saturation while the PMOS diode above moves with the supply,
+* and the gate needs no bias branch of its own. Fingers stacked on one gate kept the lower one
+* in triode, where it still gained 1.5% from 1.62 to 1.98 V at ss_cold.
+xsink sink IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_cascode pgate IBIAS sink VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Both sides of the PMOS mirror are cascoded, so the diode and the output device see the same
+* drain voltage whatever the reference node does. The cascode gate sits a narrow diode's drop
+* under VDD, which leaves each mirror device at least 0.14 V above saturation.
+xpdiode1 pdiode_drain1 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpdiode_cascode1 pgate mirror_cascode_gate pdiode_drain1 VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpdiode2 pdiode_drain2 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpdiode_cascode2 pgate mirror_cascode_gate pdiode_drain2 VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Half of the sink's 2.25 uA, about 0.28 uA for each of the four units at tt
+xpmirror mirror_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpmirror_cascode reference mirror_cascode_gate mirror_drain VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_cascode_diode mirror_cascode_gate mirror_cascode_gate VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_cascode_sink mirror_cascode_gate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRIM REFERENCE UNITS
 * The four reference units drive NTRIM through a source follower instead of being
 * diode-connected. As plain diodes they charged the 7 pF of trim unit gates in about 5 us.
-* Their drains now sit near the trim units' own drain voltage.
-xtrim1 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim2 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim3 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim4 reference NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Their cascode is the array's group cascode on the same VCASC, so the units' drains sit
+* where the array's do and move with them.
+xreference_cascode reference VCASC reference_units VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim1 reference_units NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim2 reference_units NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim3 reference_units NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrim4 reference_units NTRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE DRIVER
-* lvt in weak inversion for the least gate-source drop, about 150 uS at 5 uA
-xhelper VDD reference NTRIM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A native device drops only 0.04 to 0.19 V at 5 uA, which keeps the reference node between
+* 0.68 and 0.98 V. The mirror's cascode then stays in saturation at 1.62 V, and so does the
+* reference cascode under VCASC. The shortest native device (L=0.5) drops -0.25 V at ff_hot,
+* too little for the reference cascode.
+xfollower VDD follower_gate NTRIM VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Loop-break probe of the stability bench, which sets their AC values. At 0 V and 0 A
+* they carry nothing in every other deck.
+vloop_probe follower_gate reference 0
+iloop_probe 0 reference 0
 * 5 uA follower load, two tail fingers
 xpull1 NTRIM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpull2 NTRIM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOOP COMPENSATION
 * The reference node is made the dominant pole and the zero is placed near the NTRIM pole
-* (7 pF against the follower's gm), for 54 to 69 degrees near 2.6 MHz. The capacitor goes to
+* (7 pF against the follower's gm), for 51 to 64 degrees near 2 to 2.8 MHz. The capacitor goes to
 * VSS: taken to VDD it lifted the node with the supply ramp and NTRIM overshot at ff_hot.
 xzero reference compensation VSS sky130_fd_pr__res_high_po_0p35 L=40
 xcompensation compensation VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 
 * TRIM CASCODE GATES
-* 10 uA through about 33 kOhm of the loads' resistor puts VCASC about 0.3 V under VDD
-* at every corner, tracking the loads. That keeps the cascodes in saturation with their
-* sources 0.3 V or more above ground at ss_cold. The capacitor holds the line against
-* the cascodes' kick at each full-scale decision.
-xcascode_load VDD VCASC VSS sky130_fd_pr__res_high_po_0p35 L=31
-xcascode_sink1 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode_sink2 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode_sink3 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode_sink4 VCASC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VCASC is a long diode's gate-source drop above a foot that two tail fingers hold in
+* triode, fed from the reference mirror. The array's units then sit a fixed share of their
+* saturation voltage above ground at every corner and supply, and the cascodes get the rest
+* of the headroom, which is least at ss, 1.62 V, 85 C. A gate referred to VDD, as through
+* the loads' resistor before, moved the unit drains with the supply and left the g32
+* cascode in triode at ss with res low. The diodes' length splits that corner's headroom,
+* about 61 mV to the g32 cascode and 64 mV to its units, and must be set again if the
+* array's cascode or unit device changes. A faster steering switch only adds to the
+* cascodes' share. The capacitor holds the line against the cascodes' kick at each
+* full-scale decision.
+xcascode_feed1 VCASC pgate VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcascode_feed2 VCASC pgate VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcascode_diode1 VCASC VCASC cascode_foot VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcascode_diode2 VCASC VCASC cascode_foot VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcascode_foot1 cascode_foot IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_foot2 cascode_foot IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode_hold VCASC VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 .ends bias

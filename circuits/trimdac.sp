@@ -50,7 +50,7 @@ xb D NTRIM VSS trimdac_units16
 .ends trimdac_units32
 
 * CASCODE
-* The group lines of the unit array carry up to 400 fF. Without a cascode, the
+* The group lines of the unit array carry up to 180 fF. Without a cascode, the
 * switches' drain modulation moved them by 10 mV or more at each full-scale decision,
 * and they relaxed over several ns, so the next decision saw a memory of 10 to 30 mV at the
 * preamplifier output. One cascode a group holds them still.

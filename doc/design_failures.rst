@@ -310,3 +310,39 @@ up to 5.5 mV, and in one of three draws at each corner the model's code was 2 aw
 transistors'. The model now solves the trip point in the pair's current domain with a tanh scale,
 which the agreement bench fits to a DC balance of all 64 codes at the corner (the model bench does the
 same), and the single-bit keys are kept.
+
+Trim cascodes out of saturation at ss with res low
+--------------------------------------------------
+
+VCASC was 10 uA through a res_high_po under VDD, so its drop followed the resistor corner, while the
+cascode drains sit a steering switch's Vgs under the outputs, which follows the transistor corner. At
+ss, res low, 85 C and 1.62 V the g32 cascode had Vds - Vdsat = -38 mV (trim bench, extracted core, the
+first bias block). VCASC is now referred to ground: two long diodes above a foot that two tail fingers
+hold in triode, fed from the reference mirror. The unit sinks sit a fixed share of their saturation
+voltage above ground, and the cascodes take the rest of the headroom at every corner and supply.
+
+Trim current rose with the supply
+---------------------------------
+
+At ss_cold either end of the trim range moved 5.0 mV from 1.62 to 1.98 V (trim bench, first bias
+block), a unit current 8% higher at the top of the supply. Held ideal in turn, 2.9 mV came from the
+reference sink's channel-length modulation, its drain being on the PMOS diode that follows VDD, 1.3 mV
+from the PMOS mirror output and 0.2 mV from the preamplifier. Each sink finger now sits under four
+more on the same gate, which hold its drain near 0.1 V, and the PMOS are longer (L=4).
+
+Untrimmed offset read at the loop's reach
+-----------------------------------------
+
+The offset bench's untrimmed tracking loop reaches 30.03 mV from code 32, so every offset above
+29.1 mV read as 30.03 mV, which the bench's 31 mV guard let through as a figure. The guard is now
+30 mV, and an offset beyond it prints no figure.
+
+Decision memory through the trim group lines
+--------------------------------------------
+
+On the extracted core the decision bench passed on timing while the preamplifier output, 0.1 ns before
+the next latch edge, still held up to 1.07 mV at the input from the full-scale decision before it
+(decision.memory_mv at ss_cold). The g32 and g16 group tracks ran across the whole unit array, about
+400 fF each, and relaxed through their cascodes after the outputs' swing moved them. Each group track
+now ends at its group's farthest unit (g32 181 fF, g16 90 fF), which brought tt and ff_hot under
+0.25 mV.

@@ -25,10 +25,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# CLK rises at the CLKL falling edge. The StrongARM evaluates there and COMP is valid
-# within the 3 ns decision time. RST_N is released on the same edge.
+# CLK rises at the CLKL falling edge. The clock buffer holds the latch edge back by up
+# to 1.7 ns (ss_cold), and COMP follows within 1.9 ns, the project's decision_logic_budget
+# row, which is tighter than the specification's 3 ns. RST_N is released on the CLK edge.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {comp rst_n}]
-set_input_delay -clock clkl -clock_fall -max 3.0 [get_ports comp]
+set_input_delay -clock clkl -clock_fall -max 3.6 [get_ports comp]
 set_input_delay -clock clkl -clock_fall -min 0.2 [get_ports comp]
 set_input_delay -clock clkl -clock_fall -max 1.0 [get_ports rst_n]
 set_input_delay -clock clkl -clock_fall -min 0.0 [get_ports rst_n]

@@ -126,6 +126,7 @@ proc band_begin {cell columns} {
     set block(width) [expr {$columns * $band(pitch)}]
     set block(nets) {}
     set block(links) {}
+    set block(local) {}
 }
 
 proc add_point {channel net x} {
@@ -218,6 +219,19 @@ proc drop {channel net x side} {
     lappend block(drops) [list $channel $net $x $side]
 }
 
+# A local net takes no track in the channel. Its terminals there keep their via1 and
+# are wired by the caller.
+proc local_net {channel net} {
+    global block
+    lappend block(local) "$channel,$net"
+}
+
+# Via2 and via3 stacked on a terminal's via1, for a metal4 line that lands on the device
+proc stack_to_metal4 {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
 proc pin_track {channel net track} {
     global block
     set block(pinned,$channel,$net) $track
@@ -293,6 +307,7 @@ proc band_end {} {
     # Channel points from stubs and links
     foreach stub $block(stubs) {
         lassign $stub channel net x
+        if {"$channel,$net" in $block(local)} continue
         add_point $channel $net $x
     }
     foreach item $block(links) {
@@ -311,6 +326,7 @@ proc band_end {} {
     # Stubs
     foreach stub $block(stubs) {
         lassign $stub channel net x y
+        if {"$channel,$net" in $block(local)} continue
         set ty [track_y $channel $block(track,$channel,$net)]
         vwire metal2 $x $y $ty
         via2 $x $ty
@@ -586,21 +602,32 @@ proc draw_comparator_buffer {} {
 
 # TRIM DAC SWITCHES
 # Two bands, the OUTN switches with the inverters above the preamplifier's midline and
-# the OUTP switches in a band turned over below it, so that the two output tracks run
-# 8 um apart and never side by side. Each group's switches share one column, and its
-# cascode stands beside them in the lower band. The unit array's group line rises to the
-# cascode on metal4, the cascode's drain joins both switches on another metal4 line, and
-# the trim bit drops from the top through both bands. The half-step unit goes to OUTN or
-# to VDD, both in the upper band, through its cascode in the lower band.
-# x of the metal4 line that joins a group's cascode drain to both switches
+# the OUTP switches in a band turned over below it. Each group's switches share one
+# column, and its cascode stands beside them in the lower band. The trim bit drops from
+# the top through both bands. The half-step unit goes to OUTN or to VDD, both in the
+# upper band, through its cascode in the lower band.
+#
+# The group nodes take no channel track, and the outputs are the only nets in the
+# channels next to the midline. The unit array's group line rises on metal4 straight
+# onto its cascode's source, so it never meets an output. A full-scale swing of the
+# outputs charged the group line through its wiring, and the line then bled that charge
+# back through the cascode into the next decision. Each cascode's source faces the
+# switch node of the group beside it, never an output terminal. The switch node is a
+# metal4 line from the source of the lower switch to that of the upper one, and it meets
+# OUTP and OUTN in mirrored places.
 proc trimswitch_node {index} {
-    return [expr {$index == 6 ? [gap_x 13] : [column_x [expr {2 * $index + 1}]]}]
+    return [expr {$index == 6 ? [gap_x 13] : [column_x [expr {2 * $index + 1}]] + 0.22}]
+}
+
+proc trimswitch_source {index} {
+    return [expr {[column_x [expr {2 * $index}]] - 0.395}]
 }
 
 proc draw_comparator_switch_n {} {
     global band block
     set groups {g32 g16 g8 g4 g2 g1 half}
     set inputs {T5 T4 T3 T2 T1 T0 CAL}
+    set row_y [expr {$band(nrow) + $band(ndiff_y)}]
     band_begin comparator_switch_n 16
 
     foreach group $groups input $inputs {
@@ -616,51 +643,81 @@ proc draw_comparator_switch_n {} {
         }
         link tb_$group $c
         drop g $input [expr {[column_x $c] + 0.45}] top
-        add_point n s_$group [trimswitch_node $index]
-        add_point n s_$group [expr {[trimswitch_node $index] - 0.3}]
-        pin_track n s_$group 3
-        pin_track n tb_$group 2
+        local_net n s_$group
+        local_net n tb_$group
     }
-    set vdd_x [gap_x 14]
-    add_point n VDD $vdd_x
-    pin_track n VDD 1
-    pin_track n OUTN 5
+    local_net n VDD
+    pin_track n OUTN 4
     edge n OUTN left
     edge n OUTN right
     band_end
     remember_tracks
 
-    # The half-step switch drains into VDD through the lower channel
-    set y [track_y n $block(track,n,VDD)]
-    via2 $vdd_x $y
-    vwire metal2 $vdd_x $y $band(vdd)
+    # Switch nodes
+    foreach index {0 1 2 3 4 5 6} {
+        stack_to_metal4 [trimswitch_node $index] $row_y
+        if {$index < 6} {
+            hwire metal3 $row_y [expr {[column_x [expr {2 * $index}]] + 0.395}] [trimswitch_node $index]
+        }
+    }
+    hwire metal2 $row_y [expr {[column_x 13] + 0.22}] [expr {[column_x 14] - 0.22}] 0.26
+
+    # Inverter outputs
+    # The NMOS drain joins its link in the device row, so that OUTN is the only net in the
+    # lower channel.
+    foreach index {0 1 2 3 4 5 6} {
+        set c [expr {2 * $index}]
+        set group [lindex $groups $index]
+        hwire metal2 $row_y [expr {[column_x $c] + 0.22}] [expr {[gap_x $c] + 0.13}] 0.26
+        vwire metal2 [gap_x $c] $row_y [track_y g $block(track,g,tb_$group)]
+    }
+
+    # The half-step switch drains into VDD beside its column
+    set vdd_x [gap_x 14]
+    hwire metal2 $row_y [expr {[column_x 14] + 0.22}] [expr {$vdd_x + 0.13}] 0.26
+    vwire metal2 $vdd_x $row_y [expr {$band(vdd) + 0.16}]
     via1 $vdd_x $band(vdd)
 }
 
 proc draw_comparator_switch_p {} {
+    global band
     set groups {g32 g16 g8 g4 g2 g1 half}
     set inputs {T5 T4 T3 T2 T1 T0}
+    set row_y [expr {$band(nrow) + $band(ndiff_y)}]
     band_begin comparator_switch_p 16
     foreach group $groups {
         set index [lsearch $groups $group]
         set c [expr {2 * $index}]
         nmos $c 0.84 units_$group VCASC s_$group 0.5
-        add_point n units_$group [expr {[gap_x [expr {$c - 1}]] - 0.15}]
-        add_point n s_$group [trimswitch_node $index]
-        pin_track n s_$group 3
-        pin_track n units_$group 1
+        local_net n units_$group
+        local_net n s_$group
         if {$group ne "half"} {
             set input [lindex $inputs $index]
-            nmos [expr {$c + 1}] 0.42 s_$group $input OUTP
+            nmos [expr {$c + 1}] 0.42 OUTP $input s_$group
             add_point g $input [expr {[column_x $c] + 0.45}]
         }
     }
-    pin_track n OUTP 5
+    pin_track n OUTP 4
     edge n OUTP left
     edge n OUTP right
     edge g VCASC left
     band_end
     remember_tracks
+
+    # Group lines and switch nodes
+    # The cascode's drain reaches its switch on metal3 over the switch's OUTP terminal, and
+    # the upper band repeats that crossing over OUTN.
+    foreach index {0 1 2 3 4 5 6} {
+        set drain [expr {[column_x [expr {2 * $index}]] + 0.395}]
+        stack_to_metal4 [trimswitch_source $index] $row_y
+        stack_to_metal4 [trimswitch_node $index] $row_y
+        if {$index == 6} {
+            hwire metal2 $row_y $drain [trimswitch_node $index] 0.26
+        } else {
+            via2 $drain $row_y
+            hwire metal3 $row_y $drain [trimswitch_node $index]
+        }
+    }
 }
 
 # PREAMPLIFIER AND TRIM DAC HELPERS
@@ -1017,7 +1074,6 @@ proc draw_comparator_trimdac {columns} {
     set pitch 3.56
     set vss_line 1.3
     set ntrim_line 2.0
-    set track_start 2.5
     set track_end 102.0
 
     matched_cell comparator_trimdac
@@ -1088,20 +1144,31 @@ proc draw_comparator_trimdac {columns} {
             matched_via1 $x $channel
             matched_rect locali [expr {$x - 0.085}] [expr {$channel - 0.5}] [expr {$x + 0.085}] [expr {$channel + 0.5}]
         }
+        # A group track runs from its group column to the farthest unit of that group in the
+        # row and no further. Wiring on a group line is charged by each full-scale swing of the
+        # outputs and bleeds back through the cascode into the next decision.
         foreach row [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
             if {$row == 0 || $row == 17} continue
             set side [expr {$row % 2 ? 1 : -1}]
-            set groups [list g32 g16 [trimdac_unit_group 1 $row] [trimdac_unit_group 2 $row] \
-                            [trimdac_unit_group 3 $row] [trimdac_unit_group 4 $row]]
-            foreach group [lsort -unique $groups] {
+            set ends [dict create]
+            for {set column 1} {$column <= 4} {incr column} {
+                set pair_x [lindex $pairs [expr {$column / 2}]]
+                dict lappend ends [trimdac_unit_group $column $row] \
+                    [expr {$pair_x + ($column % 2 ? 16.29 : -16.29)}]
+            }
+            dict for {group xs} $ends {
                 if {$group eq "g32" || $group eq "g16"} {
                     set track [expr {$group eq "g32" ? 1 : 2}]
                 } else {
                     set track 3
                 }
                 set y [expr {$channel + $side * 0.42 * $track}]
-                matched_rect metal2 $track_start [expr {$y - 0.13}] $track_end [expr {$y + 0.13}]
-                matched_via2 [dict get $group_line_x $group] $y
+                set line_x [dict get $group_line_x $group]
+                lappend xs $line_x
+                set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+                set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+                matched_rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+                matched_via2 $line_x $y
             }
         }
     }
@@ -1192,16 +1259,15 @@ proc place_turned {cell x y} {
 }
 
 # OUTPUT BALANCE
-# OUTN picks up about 1.3 fF more to the rails than OUTP in the switch bands. A metal2
-# plate of OUTP over a metal1 plate of VSS, under the preamplifier, evens them, because
-# the StrongARM's common-mode kick at each latch edge turns any difference into offset.
-proc balance_outp {x track_y trim_top} {
-    set length 2.0
-    set y0 [expr {$trim_top + 0.1}]
-    set y1 [expr {$y0 + 1.0}]
-    vwire metal2 $x $y0 $track_y
-    rect metal2 [expr {$x - $length}] $y0 [expr {$x + 0.13}] $y1
-    rect metal1 [expr {$x - $length - 0.3}] [expr {$trim_top - 0.2}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
+# OUTN picks up about 1 fF more to the rails than OUTP, in the StrongARM, where INN runs
+# nearer the PMOS well, and in the upper band, which holds one more switch. A metal2 plate
+# on the OUTP jog over a metal1 plate joined to the VSS strap evens them, because the
+# StrongARM's common-mode kick at each latch edge turns any difference into offset.
+proc balance_outp {x track_y rail_bottom strap_x} {
+    set bottom [expr {$rail_bottom - 0.5}]
+    vwire metal2 $x $bottom $track_y
+    rect metal2 [expr {$x - 0.4}] $bottom [expr {$x + 1.1}] [expr {$track_y - 0.5}]
+    rect metal1 [expr {$x - 0.5}] [expr {$bottom - 0.1}] $strap_x [expr {$track_y - 0.3}]
 }
 
 proc draw_comparator {} {
@@ -1238,7 +1304,7 @@ proc draw_comparator {} {
     set columns [dict create]
     set nodes [dict create]
     foreach group {g32 g16 g8 g4 g2 g1 half} index {0 1 2 3 4 5 6} {
-        dict set columns $group [expr {$band_x + [gap_x [expr {2 * $index - 1}]]}]
+        dict set columns $group [expr {$band_x + [trimswitch_source $index]}]
         dict set nodes $group [expr {$band_x + [trimswitch_node $index]}]
     }
     if {[catch {draw_comparator_trimdac $columns} message]} {
@@ -1272,19 +1338,15 @@ proc draw_comparator {} {
     place comparator_buffer $buffer_x $row_y
 
     # GROUP NODES AND TRIM BITS
-    # Metal4 lines through both bands, with a via onto each band's track
+    # Group lines end on their cascodes and switch nodes on their switches, through the
+    # via stacks of the bands. The trim bits land on each band's gate track.
+    set device_row [expr {$band(nrow) + $band(ndiff_y)}]
     foreach {group x} $columns {
-        set cascode [expr {$midline - [block_track comparator_switch_p n units_$group]}]
         matched_via3 $x [expr {$trim_top - 0.3}]
-        vwire metal4 $x [expr {$trim_top - 0.3}] $cascode 0.38
-        matched_via3 $x $cascode
+        vwire metal4 $x [expr {$trim_top - 0.3}] [expr {$midline - $device_row}] 0.38
     }
     foreach {group x} $nodes {
-        set upper [expr {$midline + [block_track comparator_switch_n n s_$group]}]
-        set lower [expr {$midline - [block_track comparator_switch_p n s_$group]}]
-        vwire metal4 $x $lower $upper 0.38
-        matched_via3 $x $upper
-        matched_via3 $x $lower
+        vwire metal4 $x [expr {$midline - $device_row}] [expr {$midline + $device_row}] 0.38
     }
     foreach input {T5 T4 T3 T2 T1 T0} index {0 1 2 3 4 5} {
         set x [expr {$band_x + [column_x [expr {2 * $index}]] + 0.45}]
@@ -1300,9 +1362,9 @@ proc draw_comparator {} {
     set outp_track [expr {$midline - [block_track comparator_switch_p n OUTP]}]
     set outn_track [expr {$midline + [block_track comparator_switch_n n OUTN]}]
     set band_end_x [expr {$band_x + $width}]
-    foreach net {outp outn} pin [list $pre_outp $pre_outn] x [list [expr {$pre_right + 0.6}] [expr {$pre_right + 1.4}]] \
-            track_y [list $outp_track $outn_track] turn_x [list [expr {$band_end_x + 0.8}] [expr {$band_end_x + 1.8}]] \
-            input {INP INN} {
+    foreach net {outp outn} pin [list $pre_outp $pre_outn] track_y [list $outp_track $outn_track] input {INP INN} {
+        set x [expr {$pre_right + 0.5}]
+        set turn_x [expr {$band_end_x + 0.8}]
         lassign [shifted $pin $pre_dx $pre_dy] layer x0 y0 x1 y1
         if {$layer ne "metal2"} {
             error "preamplifier $net on $layer, expected metal2"
@@ -1320,7 +1382,6 @@ proc draw_comparator {} {
         hwire metal3 $input_y [expr {$turn_x - 0.165}] $strongarm_x
         top_label $net metal2 [expr {$x - 0.13}] [expr {min($y, $track_y) + 0.3}] [expr {$x + 0.13}] [expr {min($y, $track_y) + 0.6}]
     }
-    balance_outp [expr {$pre_right + 0.6}] $outp_track $trim_top
 
     # SUPPLIES
     # A metal1 strap beside the bands joins every VSS rail, and another the VDD rails
@@ -1337,6 +1398,7 @@ proc draw_comparator {} {
         }
     }
     rect metal1 $pre_right [lindex $pre_vss 2] [expr {$strap_x + 0.4}] [lindex $pre_vss 4]
+    balance_outp [expr {$pre_right + 0.5}] $outp_track [lindex $pre_vss 2] [expr {$strap_x - 0.4}]
     vwire metal1 $strap_x [lindex $trim_vss 2] [expr {$upper_vss + 0.24}] 0.8
     hwire metal1 $upper_vss $strap_x $band_x 0.48
     hwire metal1 $lower_vss $strap_x $band_x 0.48

@@ -143,12 +143,11 @@ def read_table(path, columns=2):
 # MONTE CARLO TABLE
 
 def read_mc(folder):
-    logs = sorted(Path(folder).glob("offset_*.log"), key=lambda path: int(re.findall(r"\d+", path.stem)[-1]))
-    if not logs:
+    seeds = mc_table.seeds_in(folder)
+    if not seeds:
         return None
     rows = []
-    for path in logs:
-        seed = int(re.findall(r"\d+", path.stem)[-1])
+    for seed in seeds:
         try:
             rows.append(mc_table.read_seed(folder, seed))
         except mc_table.RunError as problem:
@@ -454,9 +453,9 @@ def write(root, out):
         "",
     ]
     if facts["mc"]:
-        text += ["`make mc` runs the offset bench over its seeds at tt on the comparator's schematic, with its own "
-                 "header, so its draws are not those of the sign-off samples. Its loops resolve 0.25 mV after trim "
-                 "and 1 mV before it. " + " ".join(line[0].upper() + line[1:] + "." for line in mc_table.summary(facts["mc"])),
+        text += ["`make mc` runs the offset bench through signoff over its seeds at tt on the extracted comparator, "
+                 "with the untrimmed loop on, and its first six seeds are those of the sign-off samples at tt. Its "
+                 "loops resolve 61 uV after trim and 1 mV before it. " + " ".join(line[0].upper() + line[1:] + "." for line in mc_table.summary(facts["mc"])),
                  "", "![offset before and after trim](datasheet_offset.png)", ""]
     else:
         text += ["No make mc run was found, so the offset plot is left out.", ""]

@@ -91,5 +91,35 @@ class Report(unittest.TestCase):
             datasheet.figure("fit_gain = nan\n", "fit_gain")
 
 
+class MonteCarlo(unittest.TestCase):
+    def write(self, folder, seed, text):
+        run = Path(folder) / "spec" / "offset" / f"tt_untrimmed_loop_1_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+
+    def log(self, before, code, after):
+        return (f"done_clocks = 54\ntrim_code = {code}\nvos_signed_mv = {after}\n"
+                f"vos_untrimmed_mv = {before}\n")
+
+    def test_rows_of_make_mc_in_seed_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 10, self.log(-7.5, 36, 0.31))
+            self.write(folder, 2, self.log(4.25, 29, -0.12))
+            rows = datasheet.read_mc(folder)
+        self.assertEqual(rows, [(2, 4.25, 29, -0.12, 54), (10, -7.5, 36, 0.31, 54)])
+
+    def test_no_run_gives_none(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "offset_1.log").write_text(self.log(1.0, 32, 0.1))
+            self.assertIsNone(datasheet.read_mc(folder))
+
+    def test_run_without_figures_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 1, self.log(1.0, 32, 0.1))
+            self.write(folder, 2, "offset bench: a loop fell out of step with DVALID, no figure printed\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_mc(folder)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import subprocess
 import sys
 import tempfile
@@ -15,6 +17,12 @@ def run_log(before, code, after, clocks=54):
             f"vos_signed_mv = {after}\nvos_mv = {abs(after)}\nvos_untrimmed_mv = {before}\n")
 
 
+def write_log(folder, seed, text):
+    run = Path(folder) / "spec" / "offset" / f"tt_untrimmed_loop_1_sample_{seed}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.log").write_text(text)
+
+
 class McTable(unittest.TestCase):
     def test_reads_measured_figures(self):
         run = mc_table.read_run(run_log(-14.25, 40, 0.8))
@@ -28,7 +36,7 @@ class McTable(unittest.TestCase):
 
     def write(self, folder, rows):
         for seed, (before, after) in enumerate(rows, 1):
-            (Path(folder) / f"offset_{seed}.log").write_text(run_log(before, 30 + seed, after))
+            write_log(folder, seed, run_log(before, 30 + seed, after))
 
     def test_worst_in_either_order(self):
         for rows in ([(5.0, 0.4), (-9.0, -1.7), (2.0, 0.9)], [(2.0, 0.9), (-9.0, -1.7), (5.0, 0.4)]):
@@ -58,7 +66,7 @@ class McTable(unittest.TestCase):
 
     def test_garbled_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / "offset_1.log").write_text(run_log(1.0, 32, 0.2).replace("vos_signed_mv = 0.2", "vos_signed_mv = failed"))
+            write_log(folder, 1, run_log(1.0, 32, 0.2).replace("vos_signed_mv = 0.2", "vos_signed_mv = failed"))
             with self.assertRaises(mc_table.RunError):
                 mc_table.read_seed(folder, 1)
 
@@ -68,18 +76,61 @@ class McTable(unittest.TestCase):
 
     def test_run_without_untrimmed_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / "offset_1.log").write_text("done_clocks = 54\ntrim_code = 32\nvos_signed_mv = 0.2\n")
+            write_log(folder, 1, "done_clocks = 54\ntrim_code = 32\nvos_signed_mv = 0.2\n")
             with self.assertRaises(mc_table.RunError):
                 mc_table.read_seed(folder, 1)
 
-    def test_script_prints_row_and_table(self):
+    def test_two_folders_for_one_seed_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, [(1.0, 0.1)])
+            other = Path(folder) / "spec" / "offset" / "ss_cold_untrimmed_loop_1_sample_1"
+            other.mkdir()
+            (other / "run.log").write_text(run_log(2.0, 30, 0.3))
+            with self.assertRaises(mc_table.RunError):
+                mc_table.read_seed(folder, 1)
+
+    def test_seeds_in_numeric_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for seed in (10, 2, 1):
+                write_log(folder, seed, run_log(1.0, 32, 0.1))
+            self.assertEqual(mc_table.seeds_in(folder), [1, 2, 10])
+
+    def follow(self, folder, seeds, status, poll_limit=3):
+        out = io.StringIO()
+        with contextlib.redirect_stderr(io.StringIO()):
+            code = mc_table.follow(folder, seeds, status, poll_seconds=0, poll_limit=poll_limit, out=out)
+        return code, out.getvalue().splitlines()
+
+    def test_follow_prints_finished_seeds_and_misses_at_the_end(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, [(6.0, 0.4)])
+            write_log(folder, 3, "offset bench: a loop fell out of step, no figure printed\n")
+            status = Path(folder) / "status"
+            code, lines = self.follow(folder, 3, status)
+            self.assertEqual(code, 1)
+            self.assertEqual(lines[0].split()[:4], ["1", "6.00", "31", "0.400"])
+            self.assertIn("3  no figures", lines[1])
+            self.assertEqual(len(lines), 2)
+
+            status.write_text("0\n")
+            code, lines = self.follow(folder, 3, status)
+            self.assertEqual(code, 0)
+            self.assertIn("2  no figures", lines[1])
+
+    def test_follow_stops_when_every_seed_is_done(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, [(6.0, 0.4), (-30.0, -2.5)])
-            done = subprocess.run([sys.executable, str(SCRIPT), folder, "2", "--row"], capture_output=True, text=True)
-            self.assertEqual(done.returncode, 0, done.stderr)
-            self.assertEqual(done.stdout.split()[:4], ["2", "-30.00", "32", "-2.500"])
+            code, lines = self.follow(folder, 2, Path(folder) / "status", poll_limit=1)
+            self.assertEqual(code, 0)
+            self.assertEqual(lines[1].split()[:4], ["2", "-30.00", "32", "-2.500"])
+            self.assertTrue(lines[1].endswith("above 2 mV"))
+
+    def test_script_prints_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, [(6.0, 0.4), (-30.0, -2.5)])
             done = subprocess.run([sys.executable, str(SCRIPT), folder, "2"], capture_output=True, text=True)
             self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertEqual(done.stdout.splitlines()[2].split()[:4], ["2", "-30.00", "32", "-2.500"])
             self.assertIn("1 of 2 within 2 mV", done.stdout)
 
 

@@ -68,7 +68,7 @@ MC_STATUS := build/mc.status
 
 mc: cosim layout
 	@test "$(SEEDS)" -ge 2 2>/dev/null || { echo "make mc: SEEDS=$(SEEDS) is not allowed; signoff sim draws 2 or more samples" >&2; exit 2; }
-	@rm -f $(MC_STATUS)
+	@rm -rf $(MC_STATUS) $(RUN_MC)
 	@$(PYTHON) scripts/mc_table.py --header
 	@{ signoff sim signoff/rutile.toml offset --samples $(SEEDS) --corner tt --at untrimmed_loop=1 \
 	    -j $(JOBS) --out $(RUN_MC) > build/mc.log 2>&1; echo $$? > $(MC_STATUS); } & \

@@ -317,9 +317,10 @@ Trim cascodes out of saturation at ss with res low
 VCASC was 10 uA through a res_high_po under VDD, so its drop followed the resistor corner, while the
 cascode drains sit a steering switch's Vgs under the outputs, which follows the transistor corner. At
 ss, res low, 85 C and 1.62 V the g32 cascode had Vds - Vdsat = -38 mV (trim bench, extracted core, the
-first bias block). VCASC is now referred to ground: two long diodes above a foot that two tail fingers
-hold in triode, fed from the reference mirror. The unit sinks sit a fixed share of their saturation
-voltage above ground, and the cascodes take the rest of the headroom at every corner and supply.
+first bias block). VCASC is now referred to ground: two long diodes (L=9.8) above a foot that two
+tail fingers hold in triode, fed from the reference mirror. The unit sinks sit a fixed share of their
+saturation voltage above ground, and the cascodes take the rest of the headroom, 61 mV at that
+crossing. The diodes' length sets the split, about 28 mV per um.
 
 Trim current rose with the supply
 ---------------------------------
@@ -327,8 +328,19 @@ Trim current rose with the supply
 At ss_cold either end of the trim range moved 5.0 mV from 1.62 to 1.98 V (trim bench, first bias
 block), a unit current 8% higher at the top of the supply. Held ideal in turn, 2.9 mV came from the
 reference sink's channel-length modulation, its drain being on the PMOS diode that follows VDD, 1.3 mV
-from the PMOS mirror output and 0.2 mV from the preamplifier. Each sink finger now sits under four
-more on the same gate, which hold its drain near 0.1 V, and the PMOS are longer (L=4).
+from the PMOS mirror output and 0.2 mV from the preamplifier. Three tries fell short:
+
+- Stacked sink fingers on one gate kept the lower finger in triode, where it still gained 1.5%
+  over the supply, and 1.40 mV was left at ss_cold.
+- A short lvt sink cascode (W=2 L=0.5) left the sink at 0.14 V, near triode, and 0.5% of shift.
+- The first bias diode of the mirror cascodes (W=0.42 L=8) could not carry a tail finger's 2.5 uA,
+  and the cascode gate sat at 0.02 to 0.1 V.
+
+The sink is now one tail finger under an lvt cascode (W=8 L=1) gated by IBIAS, the PMOS mirror is
+cascoded on both sides from a W=1 L=2 diode, and the reference units sit under a copy of the array's
+group cascode on VCASC. The mirror cascode needs the follower's gate lower, so the follower is a
+native device (nfet_03v3_nvt, L=0.9; at L=0.5 it drops -0.25 V at ff_hot, which would take the
+reference cascode out of saturation). The shift is 0.25 to 0.41 mV at every corner and crossing.
 
 Untrimmed offset read at the loop's reach
 -----------------------------------------
@@ -337,12 +349,30 @@ The offset bench's untrimmed tracking loop reaches 30.03 mV from code 32, so eve
 29.1 mV read as 30.03 mV, which the bench's 31 mV guard let through as a figure. The guard is now
 30 mV, and an offset beyond it prints no figure.
 
-Decision memory through the trim group lines
---------------------------------------------
+Comparator memory of a full-scale decision
+------------------------------------------
 
 On the extracted core the decision bench passed on timing while the preamplifier output, 0.1 ns before
 the next latch edge, still held up to 1.07 mV at the input from the full-scale decision before it
-(decision.memory_mv at ss_cold). The g32 and g16 group tracks ran across the whole unit array, about
-400 fF each, and relaxed through their cascodes after the outputs' swing moved them. Each group track
-now ends at its group's farthest unit (g32 181 fF, g16 90 fF), which brought tt and ff_hot under
-0.25 mV.
+(decision.memory_mv at ss_cold), and 1.1 mV at ss, 1.62 V, 85 C. We found four sources on copies of the
+extracted run, by holding nodes ideal or cutting capacitances, and took three rounds:
+
+- The g32 and g16 group tracks ran across the whole unit array (about 400 fF each) and relaxed
+  through their cascodes after the outputs' swing moved them. Each track now ends at its group's
+  farthest unit (g32 181 fF, g16 90 fF). That brought tt and ff_hot under 0.25 mV, and ss_cold to
+  0.81 mV.
+- Stubs and metal4 lines in the switch bands gave every group line and switch node 0.3 to 0.5 fF to
+  OUTP and almost none to OUTN, and the small groups (1 to 4 units) bleed such charge back over 1 to
+  2 ns. The group lines now land on their cascodes through via stacks and take no channel track, and
+  the switch nodes cross both outputs in mirrored places. Group-line coupling fell to 0.016 fF and the
+  output wiring by 12% (21.0 to 18.5 fF), and ss_cold read 0.47 mV.
+- The rest was time. The DAC steps 2.9 tclkq after the falling edge (2.25 ns at ss_cold), which left
+  the preamplifier about 2.4 ns, six of its time constants, to shed a 0.4 V swing. Two long-channel
+  inverters in the clock buffer now hold the latch edge back (1.59 ns after the CLK pin at ss_cold,
+  against 0.33 ns), and the logic's timing takes COMP 1.9 ns after it (own row
+  decision_logic_budget). ss_cold read 0.145 mV.
+- The tail's source swings 0.4 V into and out of full scale and kicked NBIAS by about 18 mV through
+  the tail gates, which relaxed through the 5 kOhm filter over 1.8 ns. 2 pF on NBIAS took ss, 1.62 V,
+  85 C from 0.26 to 0.20 mV and ss_cold to 0.086 mV.
+
+Switch L of 0.5 or 2 (normal or lvt), cascode L of 1 and a 1 pF local NBIAS capacitor helped little.

@@ -153,9 +153,9 @@ README holds the figures of the present circuit.
      - The four reference units drive NTRIM through an lvt source follower loaded by 5 uA, with an
        RC on the reference node as the dominant pole. The unit current is within 0.03% of its final
        value when reset is released 1 us after the supply ramp, at every corner and crossing (bias
-       alone, 200 ns ramp). Phase margin 53.7 to 68.5 degrees from AC loop-break runs outside CI.
+       alone, 200 ns ramp). The loop's phase margin is now shown in CI (R26 below).
      - adc bench (supply ramp, reset 1 us after it, at every corner and crossing) and offset bench
-       (the same start); the loop's stability is listed in signoff/pending until a bench shows it
+       (the same start); row bias_loop_phase_margin
    * - R15
      - At ff_hot some sampler devices saw 2.06 to 2.11 V at each track start, and the gate-discharge
        cascode about 2.1 V at the hold start with 1.4 V in.
@@ -263,3 +263,72 @@ rerun since.
        the decision time at ss_cold is 1.82 or 1.59 ns.
      - decision bench on the extracted core at every corner; the table of extracted capacitances
        read from `make pex`'s netlist
+
+A review of the drawn core read its netlists, the layout script and its extraction, with DC sweeps of
+process, resistor corner, temperature and supply, and found five cases that no row saw. R22 to R26 are
+taken here. Figures are `signoff sim` runs on the extracted core at revision d394b06 unless named;
+the README holds the CI figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - At ss, res low, 85 C and 1.62 V the g32 trim cascode was out of saturation (Vds - Vdsat of
+       -38 mV), because VCASC was a poly drop under VDD while the cascode drain sits a switch Vgs
+       under the outputs.
+     - loses margin
+     - VCASC is referred to ground (long diodes above a foot in triode, fed from the reference
+       mirror), so the units keep a fixed share of their saturation voltage and the cascodes the
+       rest. Least margin 61 mV at that crossing, 181 mV at ss_cold.
+     - trim.cascode_margin_mv (row cascode_margin, at least 50 mV, every corner), run once at
+       every crossing of tests/crossings.toml, which now holds ss, res and cap low, 85 C, 1.62 V
+   * - R23
+     - The comparator remembered a full-scale decision: 0.55 mV at the input at ss_cold and 1.1 mV
+       at ss, 1.62 V, 85 C, 0.1 ns before the next latch edge, and the decision bench passed by
+       timing.
+     - false pass
+     - Group tracks cut back to their last unit, group nodes kept off the output tracks, the latch
+       edge held back in the clock buffer (1.59 ns after the CLK pin at ss_cold) with the logic's
+       COMP timing to match, and 2 pF on NBIAS against the tail's kick
+       (doc/design_failures.rst). 0.074 / 0.086 / 0.073 mV at tt / ss_cold / ff_hot, 0.20 mV at
+       ss, 1.62 V, 85 C.
+     - decision.memory_mv (row decision_memory, at most 0.25 mV, every corner), run once at the
+       crossings and at ss, 1.62 V, 85 C; row decision_logic_budget (1.9 ns) and the flow's setup
+       slack hold the later COMP
+   * - R24
+     - No row saw a loss of trim range: at ss_cold it was -48.5 / +47.8 mV, so 16% less unit current
+       would break the specification's 40 mV, and every other row would still pass.
+     - false pass
+     - A DC bench of the balancing input at codes 0 and 63 with CAL low. 55.7 / 49.8 / 61.0 mV
+       each way at tt / ss_cold / ff_hot.
+     - trim.range_low_mv and trim.range_high_mv (rows trim_range_low and trim_range_high, at least
+       40 mV, every corner), run once at the crossings
+   * - R25
+     - The trim held only at the supply it was made at: either end of the range moved 5.0 mV from
+       1.62 to 1.98 V at ss_cold, a die trimmed to code 18 about 1.75 mV.
+     - system
+     - Cascoded reference sink and PMOS mirror, reference units under a copy of the array's
+       cascode, a native follower that leaves the mirror cascode room. 0.31 / 0.25 / 0.40 mV at tt /
+       ss_cold / ff_hot, at most 0.41 mV at the crossings.
+     - trim.supply_shift_mv (row trim_supply_shift, at most 1.0 mV, every corner); the offset bench
+       trimmed at 1.62 V and measured at 1.98 V once, outside CI (README)
+   * - R26
+     - The follower loop's stability was shown outside CI only.
+     - false pass
+     - A probe in the bias block (a 0 V source and a 0 A source at the follower's gate) and a
+       double-injection AC bench with the extracted trim array on NTRIM. 57.8 / 62.8 / 52.1 degrees
+       at tt / ss_cold / ff_hot, at least 50.9 at the crossings.
+     - stability.phase_margin_deg (row bias_loop_phase_margin, at least 45 degrees, every corner),
+       run once at the crossings
+
+The comment in the bias block that the reference units' drains sit near the array's was wrong (1.47 V
+against 0.30 to 0.48 V). The reference units now sit under their own copy of the array's cascode, and
+the comment says so. The offset bench's trimmed tracking loop resolved 250 uV; six conversions now
+resolve 61 uV.
+

@@ -218,30 +218,34 @@ The offset before trim is read at code 32 with the half-step unit off, which is 
 ### Crossings
 
 Each block's shortest bench and one whole-converter run went once through the crossings of the
-specification's ranges, outside CI, with `signoff sim tests/crossings.toml BENCH --corner NAME`
-(schematic). ss_cold is the slow and cold crossing. Fast and hot at low supply is ff at 1.62 V and
-85 C, and passives against transistors are ss transistors with res and cap low (1.62 V, -40 C) and ff
-transistors with res and cap high (1.98 V, 85 C). Every run passed. These runs were made on revision
-e0c36b7, before the trim cascodes, the shorter preamplifier loads, the extracted core and the logic
-delays raised to the routed paths, and have not been repeated since, so they are of that revision's
-circuit. The model, agreement, logic and flow benches have not been run at the crossings.
+specification's ranges, outside CI, with `signoff sim tests/crossings.toml BENCH --corner NAME` on
+revision d394b06 (extracted comparator, the other blocks schematic). ss_cold is the slow and cold
+crossing. Fast and hot at low supply is ff at 1.62 V and 85 C. Passives against transistors are ss
+transistors with res and cap low (1.62 V, -40 C) and ff transistors with res and cap high (1.98 V,
+85 C). The fourth, ss transistors with res and cap low at 1.62 V and 85 C, is where the trim cascodes
+had least headroom. Every row held at every crossing. The model, agreement, offset, tracking and
+supply benches and the flow were not run at the crossings.
 
-| bench, figure | limit | ff, 1.62 V, 85 C | ss, res and cap low | ff, res and cap high |
-|---|---|---|---|---|
-| adc, largest code error | 2.0 LSB | 0.504 | 0.721 | 0.583 |
-| adc, trim code | | 36 | 37 | 36 |
-| adc, preamp_hold | 56 mV then | 17.9 | 25.3 | 13.9 |
-| adc, converter offset | 1.5 codes | 0.110 | 0.369 | 0.399 |
-| sampler, Ron worst / spread | 250 / 60 Ohm | 148.5 / 18.4 | 119.9 / 18.3 | 111.0 / 8.1 |
-| sampler, vstress | 2.03 V | 1.737 | 1.898 | 2.021 |
-| decision | 3.0 ns | 0.347 | 0.544 | 0.246 |
-| kickback | 1.0 mV | 0.0975 | 0.0006 | 0.0036 |
-| noise, estimate | 0.6 mV rms | 0.590 | 0.418 | 0.478 |
+| bench, figure | limit | ff, 1.62 V, 85 C | ss, res low, -40 C | ff, res high | ss, res low, 85 C |
+|---|---|---|---|---|---|
+| adc, largest code error | 2.0 LSB | 0.427 | 0.531 | 0.571 | 0.854 |
+| adc, trim code (DONE at 54 clocks) | | 34 | 33 | 33 | 34 |
+| adc, preamp_hold | 38 mV | 16.6 | 23.2 | 12.7 | 20.4 |
+| adc, converter offset | 1.5 codes | 0.175 | 0.590 | 0.708 | 0.054 |
+| sampler, Ron worst / spread | 250 / 60 Ohm | 148.5 / 18.4 | 119.9 / 18.3 | 111.0 / 8.1 | 188.4 / 28.2 |
+| sampler, vstress | 2.03 V | 1.737 | 1.898 | 2.021 | 1.855 |
+| decision time | 3.0 ns (1.9 own) | 0.920 | 1.648 | 0.645 | 1.472 |
+| decision memory | 0.25 mV | 0.073 | 0.064 | 0.072 | 0.158 |
+| kickback | 1.0 mV | 0.0985 | 0.0035 | 0.0018 | 0.0101 |
+| noise, estimate | 0.6 mV rms | 0.508 | 0.371 | 0.436 | 0.533 |
+| trim range, each way | 40 mV | 60.6 | 49.8 | 61.0 | 63.1 |
+| trim cascode margin | 50 mV | 271 | 185 | 594 | 61.1 |
+| trim supply shift | 1.0 mV | 0.405 | 0.234 | 0.403 | 0.378 |
+| follower loop phase margin | 45 degrees | 51.8 | 50.9 | 63.8 | 51.8 |
 
-The trim reference's start-up was checked alone at the same crossings (bias with the comparator's
-NTRIM load, 200 ns supply ramp): the unit current is within 0.03% of its final value when reset is
-released 1 us after the ramp, and the follower loop's phase margin is 53.7 to 68.5 degrees (AC
-loop-break runs, outside CI).
+The decision bench also ran once at ss, 1.62 V, 85 C with res and cap typical, where the memory of the
+drawn core was largest before its repair (design review R23): 0.202 mV, with a decision time of
+1.46 ns (scratch configuration of that corner, outside CI).
 
 ## The drawn core
 
@@ -333,7 +337,7 @@ decision time on its extracted netlist) with the planted layout fault.
 |---|---|
 | `make test` | builds the d_cosim library, the kit-cell netlists and the layout, runs the measurement tests and the logic tests, then `signoff run signoff/rutile.toml` and `signoff run signoff/comparator.toml`; this is what CI runs |
 | `make sim CORNER=ss TEMP=-40` | the adc bench at the lock corner of that process (tt, ss_cold or ff_hot, with its supply, passives and tclkq) through `signoff sim`, so its mismatch draw and codes are CI's; prints the corner, the trim code, the DONE clock and the eight codes with their fit. A TEMP or VDD off the corner is run and said to be no corner of the lock. An unknown CORNER, a TEMP outside -40 to 85 C, a VDD outside 1.62 to 1.98 V or a missing kit stops before any simulation |
-| `make mc` | the offset bench over 30 fixed seeds at tt (`SEEDS=N`), a line as each seed finishes, then the table of offset before trim, trim code and offset after trim, measured, with a summary; it runs its own header on the comparator's schematic, not its extracted layout, so its draws are not those of CI's samples |
+| `make mc` | the offset bench through `signoff sim` at tt over 30 mismatch samples (`SEEDS=N`, at least 2), with the untrimmed loop on and the extracted comparator, so its first six draws are those of CI's samples at tt; a line as each seed finishes, then the table of offset before trim, trim code and offset after trim, with a summary; signoff's own output is in build/mc.log |
 | `make layout`, `make lvs`, `make pex` | the layout script to build/layout/comparator.gds, Magic extraction and netgen against circuits/comparator.sp, and a capacitance-only extraction with the decision bench rerun on it at ss_cold |
 | `make model-check CORNER=tt` | the model bench at the lock corner of that process through `signoff sim`, its figures beside the tracking bench's and the adc codes of a `make sim` run of the same corner |
 | `make flow` | the stock OpenROAD flow on the SAR logic into build/flow, then its figures (violations, slack at each corner, cells, core area) |
@@ -349,7 +353,7 @@ decision time on its extracted netlist) with the planted layout fault.
 | VREFP, VREFN | analog in | 1.4 V and 0.4 V |
 | VCM | analog in | 0.9 V, comparator common mode and DAC mid level |
 | IBIAS | analog in | 10 uA pushed into the bias mirror |
-| CLK | in | 100 MHz, 50% duty |
+| CLK | in | 100 MHz, 50% duty; the latch edge follows the rising edge at the pin by 1.59 ns at ss_cold, 1.09 ns at tt and 0.87 ns at ff_hot (decision bench), and COMP follows it by the decision time |
 | RST_N | in | active low, asserted asynchronously; see below for its release |
 | DATA[9:0] | out | offset binary, 512 just above zero input, updated with DVALID |
 | DVALID | out | high for one clock when DATA changes |
@@ -357,9 +361,10 @@ decision time on its extracted netlist) with the planted layout fault.
 | TRIM[5:0] | out | trim code, for read-back |
 
 RST_N may be released 1 us after VDD and IBIAS are up. The trim units' bias line is driven by a
-source follower and settled within 0.03% by then at every corner and crossing (bias alone, outside CI,
-on revision e0c36b7, before VCASC was added to the bias block, and not repeated since). Every
-whole-converter bench of this revision releases reset 1 us after its supply ramp, at every corner. RST_N must be released synchronously
+source follower, which settled within 0.03% by then at every corner and crossing on revision e0c36b7
+(bias alone, outside CI). The follower is now a native device under a cascoded mirror, and that
+check was not repeated; every whole-converter bench of this revision releases reset 1 us after its
+supply ramp, at every corner, and trims. RST_N must be released synchronously
 to CLK, on a rising CLK edge, and at the same time at both channels, so that each channel's synchroniser
 frees it on the same CLKL edge (5 ns of setup and hold, against at most 1.49 ns of recovery of the kit
 flip-flop at ss_cold). Both channels then sample on the same edge for as long as they run.
@@ -392,7 +397,7 @@ logic, either `sar_cosim` (benches/sar_cosim.sp, rtl/rutile_sar.sv through d_cos
 | circuits/ | one subcircuit a file; comparator.sp and rutile.sp are the levels above the leaf blocks |
 | rtl/ | rutile_sar.sv |
 | benches/ | one ngspice deck a bench, the channel that the whole-converter benches share (channel.sp), the logic's output delays (logic_delays.sp), the d_cosim wrapper and its subcircuit |
-| scripts/ | measurements (code fit, spectrum, supply runs, agreement, flow reports, Monte Carlo table), the datasheet and the netlist converter |
+| scripts/ | measurements (code fit, spectrum, supply runs, agreement, decision memory, trim at DC, loop gain, flow reports, Monte Carlo table), the datasheet and the netlist converter |
 | model/ | rutile_model.sv, its command-line testbench, the model bench and its decks, and make model-check's table |
 | tests/ | the measurement scripts' tests, the logic's Icarus benches, the planted faults, crossings.toml (the crossing corners run by hand) and, in cases/, report excerpts that the flow parser's tests read |
 | flow/ | the Yosys script for the kit-cell netlist, and the OpenROAD flow's script, configuration, constraints and corner sessions |

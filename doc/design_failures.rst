@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met while the first cut was designed, with its cause and the fix. Figures name the run
-that showed them; all are schematic runs.
+that showed them; they are schematic runs unless a note names the extracted core.
 
 Trim bias line slow after power-up
 ----------------------------------

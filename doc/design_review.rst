@@ -296,8 +296,8 @@ the README holds the CI figures.
      - Group tracks cut back to their last unit, group nodes kept off the output tracks, the latch
        edge held back in the clock buffer (1.59 ns after the CLK pin at ss_cold) with the logic's
        COMP timing to match, and 2 pF on NBIAS against the tail's kick
-       (doc/design_failures.rst). 0.074 / 0.086 / 0.073 mV at tt / ss_cold / ff_hot, 0.20 mV at
-       ss, 1.62 V, 85 C.
+       (doc/design_failures.rst). 0.050 / 0.086 / 0.049 mV at tt / ss_cold / ff_hot (CI run of
+       a7c1ec2), 0.20 mV at ss, 1.62 V, 85 C.
      - decision.memory_mv (row decision_memory, at most 0.25 mV, every corner), run once at the
        crossings and at ss, 1.62 V, 85 C; row decision_logic_budget (1.9 ns) and the flow's setup
        slack hold the later COMP

@@ -32,47 +32,60 @@ every bench that holds it, the model bench's block runs included; the other bloc
 with estimated wire loads. signoff's own table marks every row "on the schematic", although the
 comparator in them is the extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The figures come from the
-clean-clone CI run of revision 98f3289 (`signoff run signoff/rutile.toml`, whose whole table is
-build/signoff/rutile/spec/table.md), which ended SIGNOFF PASS, with the offset rows over their six
-mismatch samples and the agreement row over its three at each corner. The clean-clone CI run of
-9c1e6a8, whose changes since are shared deck includes, script refactoring and documents, gave every
-row of both configurations the same value.
+clean-clone CI run of revision a7c1ec2 (`signoff run signoff/rutile.toml`, whose whole table is
+build/signoff/rutile/spec/table.md), which ended SIGNOFF OPEN: two rows are missed and listed in
+signoff/pending (below the table). The offset rows are over six mismatch samples at each corner. The
+CI run of d394b06, the same circuit before the pending list changed, gave every row the same value.
 
 | row (bench) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.555 | 0.961 | 0.306 |
-| trim code and DONE clock of the adc run, one mismatch draw a corner | | 33, 54 | 32, 54 | 34, 54 |
-| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.587 | 0.493 | 0.706 |
-| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 38 mV | 16.0 | 33.3 | 11.8 |
-| offset_trimmed, worst of six samples (offset) | 2.0 mV | 1.007 | 1.265 | 1.113 |
-| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 2.037 | |
-| input_noise, estimate (noise) | 0.6 mV rms | 0.396 | 0.304 | 0.526 |
-| kickback held on the top plates (kickback) | 1.0 mV | 0.0047 | 0.0043 | 0.0024 |
-| sndr, -1 dBFS near Nyquist after calibration (model) | at least 55 dB | 57.52 | 58.45 | 56.31 |
-| model_agreement, trim code of the model against the transistors, worst of three draws (agreement) | 1 code | 0 | 0 | 0 |
+| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.505 | 1.235 | 0.427 |
+| trim code and DONE clock of the adc run, one mismatch draw a corner | | 34, 54 | 33, 54 | 35, 54 |
+| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.296 | 0.137 | 0.175 |
+| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 38 mV | 16.0 | 33.5 | 11.9 |
+| offset_trimmed, worst of six samples (offset), missed at ss_cold and pending | 2.0 mV | 0.488 | 3.301 | 0.921 |
+| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 1.503 | |
+| decision_logic_budget, the same figure at every corner (decision, own row) | 1.9 ns | 0.907 | 1.503 | 0.656 |
+| decision_memory, input-referred memory of a full-scale decision (decision, own row) | 0.25 mV | 0.050 | 0.086 | 0.049 |
+| input_noise, estimate (noise) | 0.6 mV rms | 0.411 | 0.317 | 0.549 |
+| kickback held on the top plates (kickback) | 1.0 mV | 0.0026 | 0.0008 | 0.0003 |
+| trim_range_low and trim_range_high, balancing input at codes 0 and 63 (trim, own rows) | at least 40 mV | 55.7 | 49.8 | 61.0 |
+| cascode_margin, least trim cascode Vds - Vdsat (trim, own row) | at least 50 mV | 382 | 181 | 602 |
+| trim_supply_shift, move of the range ends from 1.62 to 1.98 V (trim, own row) | 1.0 mV | 0.306 | 0.250 | 0.401 |
+| bias_loop_phase_margin, trim reference's follower loop (stability, own row) | at least 45 degrees | 57.8 | 62.8 | 52.1 |
+| sndr, -1 dBFS near Nyquist after calibration (model) | at least 55 dB | 57.45 | 58.32 | 56.31 |
+| model_agreement, trim code of the model against the transistors (agreement), pending | 1 code | no value | no value | no value |
 | model_yield_stretch, 2,000 draws within 2 mV (model, stretch) | at least 99% | 100 | 100 | 100 |
-| model_trim_residual, worst trimmed offset over the trim range (model, own row) | 2.0 mV | 0.985 | 0.823 | 1.121 |
+| model_trim_residual, worst trimmed offset over the trim range (model, own row) | 2.0 mV | 0.907 | 0.828 | 0.977 |
 | model_hd3_agreement, model's HD3 phasor against the transistors' (model, own row) | -75 dBc | -88.3 | -88.8 | -95.8 |
 | sampler_ron, worst over 0.4 to 1.4 V (sampler, own row) | 250 Ohm | 114.8 | 114.1 | 114.2 |
 | sampler_ron_spread (sampler, own row) | 60 Ohm | 10.8 | 15.1 | 9.4 |
 | sampler_vstress, largest voltage across a sampler device (sampler, own row) | 2.03 V | 1.920 | 1.928 | 2.024 |
 | tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -84.3 | -91.5 | -89.9 |
 
+The two missed rows, as signoff/pending lists them:
+
+- offset_trimmed: sample 5 at ss_cold trimmed to code 15 and left -3.30 mV. The other seventeen
+  samples lie within 0.92 mV. This has not been traced. The same revision held the latch edge back
+  and rebuilt the trim reference, and the spread of the offset before trim at tt doubled (make mc below).
+- model_agreement: each of the nine runs stopped on the bench's own check of a trip-point bracket
+  (0.287 mV against 0.25 mV), so the row has no value. This appeared with the later latch edge and has
+  not been traced.
+
 The rows of one corner alone, in the same run:
 
 | row (bench) | limit | figure |
 |---|---|---|
-| supply_current at tt, logic as kit cells (supply) | 250 uA | 172.7 (126.1 analog, 46.6 logic) |
+| supply_current at tt, logic as kit cells (supply) | 250 uA | 167.6 (121.3 analog, 46.4 logic) |
 | logic_bench, failed checks of 622 (logic, the RTL around the model) | 0 | 0 |
 | logic_reset, unknown outputs after reset (reset, Icarus) | 0 | 0 |
 | flow_violations, routing DRC and antenna markers (flow) | 0 | 0 |
-| flow_setup_slack, worst of ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95, 5% derate (flow) | at least 0 ns | 0.029 |
-| flow_hold_slack, the same corners (flow) | at least 0 ns | 0.214 |
+| flow_setup_slack, worst of ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95, 5% derate (flow) | at least 0 ns | 0.027 |
+| flow_hold_slack, the same corners (flow) | at least 0 ns | 0.212 |
 
-done_clocks is 54 in every sample. The stretch row offset_trimmed_stretch (1 mV) is missed in five of
-the eighteen samples (two in the run of 0c29107, before the logic's delays were raised to the routed
-paths). The signoff goal walden_fom_fj, the supply row over 2^ENOB of the SNDR row's worst corner at
-8.33 MS/s, is 69.8 fJ a conversion step. The noise figure is an estimate from .noise of the
+done_clocks is 54 in every sample. The stretch row offset_trimmed_stretch (1 mV) is missed in one of
+the eighteen samples, the one above. The signoff goal walden_fom_fj, the supply row over 2^ENOB of the SNDR row's worst corner at
+8.33 MS/s, is 67.8 fJ a conversion step. The noise figure is an estimate from .noise of the
 preamplifier with its latch load and of the latch at its input, referred to the comparator input,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The extracted
 wiring on the preamplifier outputs sets its bandwidth. The offset bench of CI measures the trimmed
@@ -84,8 +97,8 @@ capacitance with its parasitic:
 | corner | fit gain (adc run) | full scale, differential | fit gain of the model's codes |
 |---|---|---|---|
 | tt | 1.031 | ±0.970 V | 1.033 |
-| ss_cold | 1.020 | ±0.981 V | 1.024 |
-| ff_hot | 1.040 | ±0.962 V | 1.042 |
+| ss_cold | 1.020 | ±0.981 V | 1.025 |
+| ff_hot | 1.041 | ±0.961 V | 1.043 |
 
 The gains come from the adc runs of the same CI run (one mismatch draw a corner) and from the model
 bench's codes for the same eight inputs.
@@ -112,12 +125,14 @@ through the sign-off netlist, writes model_params.txt into its run folder and ru
 
 | model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, -1 dBFS at 4.09 MHz, 4096 points, and ENOB | 57.52, 9.26 | 58.45, 9.42 | 56.31, 9.06 |
-| codes of the adc inputs, largest difference from the adc run | 2 | 3 | 2 |
-| sampler HD3, model and tracking bench, dBc | -80.8, -84.3 | -88.1, -91.5 | -91.3, -89.9 |
-| worst trimmed offset of 2,000 draws, mV | 1.29 | 1.08 | 1.49 |
-| draws within 2 mV after a trim at -40 C run at 85 C, and the reverse, % | 70.8, 83.9 | 72.1, 85.3 | 70.7, 83.6 |
-| temperature from the trim within which 99% of draws hold 2 mV, C | 42 | 47 | 39 |
+| SNDR, -1 dBFS at 4.09 MHz, 4096 points, and ENOB | 57.45, 9.25 | 58.32, 9.40 | 56.31, 9.06 |
+| codes of the adc inputs, largest difference from the adc run | 1 | 2 | 1 |
+| sampler HD3, model and tracking bench, dBc | -80.8, -84.3 | -88.2, -91.5 | -91.3, -89.9 |
+| worst trimmed offset of 2,000 draws, mV | 1.41 | 1.10 | 1.62 |
+| draws within 2 mV after a trim at -40 C run at 85 C, and the reverse, % | 77.4, 89.1 | 80.8, 90.7 | 75.2, 87.6 |
+| temperature from the trim within which 99% of draws hold 2 mV, C | 51 | 56 | 49 |
+
+The model figures are of the CI run of a7c1ec2.
 
 The codes differ from the adc run's by the draw's trimmed offset, which the model does not have, and
 most on the negative inputs. The residue-dependent parasitic costs the SNDR 1.4 dB at ff_hot, as an
@@ -145,15 +160,36 @@ model then runs its own trim search.
 | ff_hot | 34, 34, -5.54 mV | 27, 27, +10.76 mV | 32, 32, +0.31 mV |
 
 The model's trip point at the transistors' code lies within 0.72 mV of the measured one in every draw.
+This table is of the CI run of 98f3289. On the submitted circuit the bench gives no value (see the
+pending rows under Results), so it has no figures of its own.
 
 ### Trim over temperature
 
-One transistor run confirms the model's drift (agreement bench, outside CI, tt process at 1.8 V,
+One transistor run on revision 98f3289, before the trim reference was rebuilt and not repeated since,
+because it uses the agreement deck, confirms the model's drift (agreement bench, outside CI, tt process at 1.8 V,
 sample 2 of the sampled set): trimmed at -40 C the channel reached code 27 with +0.56 mV left, and the
 same draw forced to code 27 at 85 C reads -0.45 mV (a changed copy of the deck that forces the code
 from the start). The untrimmed offset of that draw rose from 8.50 mV at -40 C to 9.78 mV at 85 C, so it
 follows the trim step in part. The model holds the untrimmed offset constant over temperature, and
 its drift is larger than this case shows. A reset re-trims at the present temperature.
+
+### Trim over supply
+
+The trim bench (benches/trim.sp, scripts/trim_dc.py) balances the preamplifier outputs at DC with the
+bias block and the extracted comparator. It reads the trim range at codes 0 and 63 with CAL low, the
+least Vds - Vdsat of every device on VCASC at codes 0, 32 and 63, and the largest move of either end of
+the range while VDD is swept from 1.62 to 1.98 V (Results table). The reference sink and its PMOS
+mirror are cascoded, the reference units sit under a copy of the array's cascode, and a native
+follower drives NTRIM, so the unit current does not follow the supply.
+
+One offset run at ss_cold, trimmed at 1.62 V and then stepped to 1.98 V before the trimmed loop (a
+changed copy of the offset bench, outside CI, revision d394b06, samples 1 and 2), read -0.494 mV at code
+33 and -0.668 mV at code 26, against +0.579 and -0.228 mV for the same draws at 1.62 V throughout: moves
+of 1.07 and 0.44 mV, within the 2 mV limit.
+
+The stability bench (benches/loop.sp, scripts/loop_gain.py) breaks the follower loop at the follower's
+gate with a 0 V and a 0 A probe in the bias block, inert elsewhere, and combines a voltage and a current
+injection into the loop gain (Tian's method), with the extracted trim array on NTRIM.
 
 ### The logic through OpenROAD
 
@@ -167,7 +203,8 @@ and the flow's own output buffer, to the delay of its d_cosim bridge (benches/lo
 kit driver after each bridge is simulated in the transistor runs, so the port load is that driver's
 input. The flow repairs against the ss_cold bounds, and the script then times the routed design with
 one Liberty at a time: ss_n40C_1v60 against ss_cold, and ff_n40C_1v95 and ff_100C_1v95 against ff_hot.
-The routed paths set the bridges' delay:
+The routed paths of revision 98f3289 set the bridges' delay (not read again since; the submitted
+flow only adds the later COMP bound below):
 
 | outputs | bridge delay | routed, ss_n40C_1v60 | routed, ff_100C_1v95 |
 |---|---|---|---|
@@ -175,8 +212,11 @@ The routed paths set the bridges' delay:
 | DAC_UP, DAC_DN | 3.0 tclkq | 2.60 | 2.70 |
 | TRIM, DATA | 3.4 tclkq | 3.09 to 3.20 | 3.13 to 3.16 |
 
-The DAC bits reach their drivers 2.25 ns after the falling CLK edge at ss_cold. The routed logic is
-353 cells (96 of them taps) on a core of 6869 um2.
+The DAC bits reach their drivers 2.25 ns after the falling CLK edge at ss_cold. COMP is bounded 3.6 ns
+after the rising CLK edge: the clock buffer holds the latch edge back by up to 1.7 ns, and the own row
+decision_logic_budget holds the decision within 1.9 ns of it. The routed logic of a7c1ec2 is 354 cells
+on a core of 6869 um2, with 0.084 ns of setup slack at ss_n40C_1v60 (the COMP path) and 0.027 ns at
+ff_100C_1v95.
 
 ### Logic bench
 
@@ -193,24 +233,28 @@ about a second.
 `make datasheet` writes doc/datasheet.md and its plots from the report.json files, table and run
 folders of the last `make test` and from the last `make mc`, and stops if the sign-off runs are
 missing. It needs matplotlib. The committed datasheet was written from the clean-clone CI run of
-98f3289 and the `make mc` run of the same revision described below.
+a7c1ec2 and the `make mc` run described below. Its sentence that each channel trims to within 2 mV
+stands against the pending miss at ss_cold, which its own table shows (3.3 mV).
 
 ### Offset over 30 seeds
 
-`make mc` over its 30 seeds at tt, on revision 98f3289 in the clean clone of its CI run. make mc runs
-its own header on the comparator's schematic, not its extracted layout, so its draws are not those of
-CI's samples. Each seed runs the whole offset bench: cold start, reset 1 us after the supply ramp,
-calibration from 1 V between the top plates, then the offset after trim (four conversions from 2 mV,
-within 250 uV) and, at code 32 with the half-step unit off, before it (five conversions from 16 mV,
-within 1 mV).
+`make mc` over its 30 seeds at tt on revision d394b06, whose circuit is the submitted one. It runs the
+offset bench through `signoff sim` on the extracted comparator with the untrimmed loop on, so its
+first six draws are CI's samples at tt. Each seed runs the whole offset bench: cold start, reset 1 us
+after the supply ramp, calibration from 1 V between the top plates, then the offset after trim (six
+conversions from 2 mV, within 61 uV) and, at code 32 with the half-step unit off, before it (five
+conversions from 16 mV, within 1 mV).
 
 | figure | value |
 |---|---|
-| offset before trim, mean and sigma | 1.67 mV, 5.34 mV |
-| offset before trim, range | -9.35 to 9.91 mV |
-| trim codes reached | 26 to 37 |
-| worst offset after trim | 1.026 mV (seed 7) |
+| offset before trim, mean and sigma | 1.70 mV, 11.49 mV |
+| offset before trim, range | -27.86 to 25.96 mV |
+| trim codes reached | 16 to 47 |
+| worst offset after trim | 0.849 mV (seed 21) |
 | seeds within 2 mV after trim | 30 of 30 |
+
+The spread before trim is twice the 5.34 mV of revision 98f3289 (schematic comparator, old trim
+reference). This has not been traced.
 
 The offset before trim is read at code 32 with the half-step unit off, which is half a step (about
 0.9 mV at tt) away from the balance that the search starts from.
@@ -257,14 +301,17 @@ floorplan puts the preamplifier, two switch bands and the StrongARM row over the
 
 - The preamplifier pair is eight interleaved fingers (A A B B B B A A) with dummies, its loads sit
   side by side between dummy resistors, and the output short sits on the output lines.
-- The trim units form a 4 x 16 common-centroid core in a ring of dummies. Each group line rises on
-  metal4 to its cascode in the lower switch band, which also holds the OUTP switches. The upper band
-  holds the inverters and the OUTN switches, so the two output tracks run 8 um apart.
+- The trim units form a 4 x 16 common-centroid core in a ring of dummies. Each group track ends at
+  its group's farthest unit, and the group line rises on metal4 straight onto its cascode's source in
+  the lower switch band, which also holds the OUTP switches. The upper band holds the inverters and
+  the OUTN switches. The group nodes take no channel track, so the two output tracks are the only nets
+  in the channels beside the midline, and a group's switch node crosses OUTP and OUTN in mirrored
+  places.
 - The StrongARM is mirror-symmetric with the nets swapped: inputs A B B A (tail) B A A B between
   dummies, its latch nodes and inputs on tracks with equal neighbours, LCLK from the top at the centre.
   The SR latch is mirror-symmetric about its middle.
-- A metal2 plate of OUTP over a metal1 plate of VSS, under the preamplifier, evens the two outputs'
-  capacitance to the rails. The StrongARM kicks both outputs at each latch edge, and unequal loads
+- A metal2 plate on the OUTP jog, over metal1 tied to the VSS strap, evens the two outputs'
+  capacitance to the rails (8.84 fF each). The StrongARM kicks both outputs at each latch edge, and unequal loads
   would turn that kick into offset (doc/design_failures.rst, fourth drawn core).
 
 The cell is 103.4 x 66.6 um (6890 um2, from the GDS). doc/comparator_layout.png is written from the GDS
@@ -273,19 +320,28 @@ by scripts/layout_png.py (`make layout-png`).
 `signoff run signoff/comparator.toml` finds zero DRC errors (the kit's KLayout deck and Magic's full
 rules) and an LVS match, runs the decision bench on the extracted core at every corner, and the
 planted layout fault (a StrongARM input finger left out) fails LVS. Its decision time (core_decision_time)
-is 2.122 ns at ss_cold, 0.934 ns at tt and 0.690 ns at ff_hot in the CI run of 98f3289, against 3.0 ns
-(1.686 ns at ss_cold before the DAC controls moved to the routed logic's delay). signoff/rutile.toml simulates the
+is 1.504 ns at ss_cold, 0.907 ns at tt and 0.656 ns at ff_hot in the CI run of a7c1ec2, against 3.0 ns. signoff/rutile.toml simulates the
 comparator from the same GDS, extracted with capacitance, in every bench that holds it.
 doc/design_failures.rst records the four drawn cores with their figures.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The clean-clone CI run of revision 9c1e6a8 on an 8-core machine
-took 18.8 minutes and 110.1 CPU-minutes (user time of the whole .ci/run), and that of 98f3289 23.0
-minutes and 132.2 CPU-minutes, both within the 150 CPU-minute budget. Their benches are the same; two
-other simulations ran beside the first run during its first minutes, and its figure includes their
-slowing of it. The benches that came with the model, the agreement, the logic bench and the flow took, each
-run in that CI run with eight runs side by side (wall time, one thread unless noted):
+Each ngspice run is single-threaded. The clean-clone CI run of revision a7c1ec2 on an 8-core machine
+took 18.6 minutes and 114.3 CPU-minutes (user time of the whole .ci/run), within the 150 CPU-minute
+budget. The run of d394b06, the same benches, took 38.5 minutes and 165.3 CPU-minutes with make mc and
+the crossings running beside it, so that figure includes their load. The benches that came with the
+drawn core's review took, alone on the machine or two side by side (`signoff sim`, one thread):
+
+| bench | runs in CI | each run |
+|---|---|---|
+| trim (DC sweeps at three codes and 19 supplies) | 3 | 1.85 min at tt, 1.63 min at ss_cold |
+| stability (two AC sweeps) | 3 | 4 to 5 s |
+| decision, with the memory samples | 3 | 0.29 min at tt, 0.34 min at ss_cold |
+| offset, each sample, six trimmed conversions in place of four | 18 | 1.80 min at tt against 1.57 min (two side by side) |
+
+The CI runs of 9c1e6a8 and 98f3289 took 18.8 and 23.0 minutes, and 110.1 and 132.2 CPU-minutes.
+The benches that came with the model, the agreement, the logic bench and the flow took, each run in the
+CI run of 98f3289 with eight runs side by side (wall time, one thread unless noted):
 
 | bench | runs in CI | each run |
 |---|---|---|

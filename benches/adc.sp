@@ -5,20 +5,22 @@
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
 
 * SUPPLY RAMP
-vsupply vdd 0 pwl(0 0 200n {vdd})
+* VDD and the bias current rise together in 100 ns
+vsupply vdd 0 pwl(0 0 100n {vdd})
+ibias_source 0 ibias pwl(0 0 100n {ibias})
 
 .include overrides_idle.sp
 
 * CLOCK AND RESET
 * Reset is released 1 us after the supply ramp ends, 2 ns after a rising CLK edge
-vclock clock_source 0 pulse(0 {vdd} 1.15u 100p 100p 4.9n 10n)
+vclock clock_source 0 pulse(0 {vdd} 1.05u 100p 100p 4.9n 10n)
 rclock clock_source clk 1k
-vreset rst_n 0 pwl(0 0 1.202u 0 1.2021u {vdd})
+vreset rst_n 0 pwl(0 0 1.102u 0 1.1021u {vdd})
 
 * INPUTS
 * Each level is applied 10 ns after the previous sampling instant, so it has
 * about 110 ns to settle through 1 kOhm before it is sampled
-.param tchange=1.765u tconv=120n tedge=2n
+.param tchange=1.665u tconv=120n tedge=2n
 .param vin1=0.0371 vin2=-0.0529 vin3=0.912 vin4=-0.893
 .param vin5=0.4517 vin6=-0.2873 vin7=0.6631 vin8=-0.6122
 vdiff diff 0 pwl(0 {vin1}
@@ -35,7 +37,7 @@ rinp inp_source inp 1k
 rinn inn_source inn 1k
 
 * A 1 ns step limit in place of 0.1 ns changed no code of the adc run at tt, in half the time
-.tran 0.1n 2.75u 0 1n
+.tran 0.1n 2.65u 0 1n
 
 .control
 set num_threads=1
@@ -49,14 +51,14 @@ reset
 run
 
 * CALIBRATION
-meas tran supply find v(vdd) at=2.74u
+meas tran supply find v(vdd) at=2.64u
 let half = supply/2
-let trelease = 1.202u
+let trelease = 1.102u
 meas tran tdone when v(done)=$&half rise=1
 let done_clocks = ceil((tdone - trelease)/10n)
 print done_clocks
 let trim = 32*(v(t5) gt half) + 16*(v(t4) gt half) + 8*(v(t3) gt half) + 4*(v(t2) gt half) + 2*(v(t1) gt half) + (v(t0) gt half)
-meas tran trim_code find trim at=2.74u
+meas tran trim_code find trim at=2.64u
 
 * CONVERSIONS
 let code = 512*(v(d9) gt half) + 256*(v(d8) gt half) + 128*(v(d7) gt half) + 64*(v(d6) gt half) + 32*(v(d5) gt half)

@@ -4,11 +4,12 @@
 
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
 
-* SUPPLY
+* SUPPLY AND BIAS
 * The run starts from a settled operating point, so the trim reference needs no
 * start-up time and reset is released 22 ns into the run. The SR latch and the top
 * plates are set there, because a symmetric operating point would leave them balanced.
 vsupply vdd 0 {vdd}
+ibias_source 0 ibias {ibias}
 * Mismatch comes from the row's samples, one draw for the trim and the trip points alike
 .ic v(xadc.xcomp.q)=0 v(xadc.xcomp.q_b)={vdd} v(xadc.topp)={vcm} v(xadc.topn)={vcm}
 

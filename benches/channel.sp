@@ -13,14 +13,14 @@
 .include ../circuits/rutile.sp
 .include sar_cosim.sp
 
-* REFERENCES AND BIAS
+* REFERENCES
+* The bias current comes from each deck, beside its supply
 vrefp_source refp_source 0 {vrefp}
 rrefp refp_source vrefp 50
 vrefn_source refn_source 0 {vrefn}
 rrefn refn_source vrefn 50
 vcm_source cm_source 0 {vcm}
 rcm cm_source vcm 50
-ibias_source 0 ibias {ibias}
 
 * CHANNEL
 xadc vdd 0 inp inn vrefp vrefn vcm ibias clk clkl comp sample cal latch_en

@@ -7,13 +7,15 @@
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
 
 * SUPPLY RAMP
-vsupply vdd 0 pwl(0 0 200n {vdd})
+* VDD and the bias current rise together in 100 ns
+vsupply vdd 0 pwl(0 0 100n {vdd})
+ibias_source 0 ibias pwl(0 0 100n {ibias})
 
 * CLOCK AND RESET
 * Reset is released 1 us after the supply ramp, 2 ns after a rising CLK edge.
 * The clock starts 100 ns before the release, which saves run time in the quiet start.
-.param trelease=1.202u
-vclock clock_source 0 pulse(0 {vdd} 1.1u 100p 100p 4.9n 10n)
+.param trelease=1.102u
+vclock clock_source 0 pulse(0 {vdd} 1.0u 100p 100p 4.9n 10n)
 rclock clock_source clk 1k
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {vdd})
 
@@ -67,7 +69,7 @@ set num_threads=1
 save vdd rst_n vx dvalid done d9 t5 t4 t3 t2 t1 t0 trim_force untrimmed_flag
 run
 
-meas tran supply find v(vdd) at=1.1u
+meas tran supply find v(vdd) at=1.0u
 let half = supply/2
 meas tran trelease_meas when v(rst_n)=$&half rise=1
 meas tran tdone when v(done)=$&half rise=1

@@ -4,8 +4,9 @@
 
 .param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10u tclkq=0.35n
 
-* SUPPLY
+* SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
+ibias_source 0 ibias {ibias}
 
 .include overrides_idle.sp
 

@@ -376,3 +376,34 @@ extracted run, by holding nodes ideal or cutting capacitances, and took three ro
   85 C from 0.26 to 0.20 mV and ss_cold to 0.086 mV.
 
 Switch L of 0.5 or 2 (normal or lvt), cascode L of 1 and a 1 pF local NBIAS capacitor helped little.
+
+Trim current missing at reset release after a fast power-up
+-----------------------------------------------------------
+
+With VDD and IBIAS rising together in 100 ns and RST_N released 1 us later, as the ports allow, the
+trim current was still 0% of its settled value at tt and ss_cold and 82% at ff_hot (start-up bench,
+first trim reference, extracted comparator). The mirror node pgate carried five PMOS gates of W=32
+L=4 (640 um2). The ramp lifted it with VDD and only the 2.25 uA reference sink pulled it back, which
+took 0.8 us at ss_cold after the bias current had charged the 2 pF on NBIAS (0.2 us). The reference
+node then slewed on the mirror's 1.125 uA into its compensation, and the current came within 0.5%
+only 1.72 us after the ramp at ss_cold. The adc and offset benches had driven IBIAS from a source
+that was on before the ramp. With IBIAS rising with VDD, the first trim reference ended the adc run at
+ss_cold at code 60 (converter offset 24.1 codes, preamp_hold 46.8 mV), and every one of the six offset
+samples at ss_cold at the tracking loop's reach (3.46 to 4.07 mV, codes 0 to 63). The miss at
+ss_cold sample 5 of the earlier CI runs (code 15, -3.30 mV) was this fault: that sample now trims to
+code 21.
+
+Three tries, each on copies of the start-up deck with the bias block changed, led to the fix:
+
+- PMOS gates of W=8 L=1 on pgate alone brought the current within 0.5% 0.95 us after the ramp at
+  ss_cold (0.90 at tt, 0.79 at ff_hot), which left 50 ns at the release.
+- A 10 uA follower load with half the compensation capacitor gave 40 degrees of phase margin at ff_hot.
+  With the capacitor kept, ss_cold settled 0.89 us after the ramp.
+- Twice the mirror current into eight reference units, a 15 uA follower load and a 48 um zero resistor
+  settled within 0.66 us at every corner and crossing. The six load fingers' gates on IBIAS then
+  passed the tail's kick at each full-scale decision on to NTRIM, and the decision memory at ss,
+  1.62 V, 85 C rose from 0.20 to 0.25 mV. Found by holding nodes on copies of the decision deck.
+
+The load's gates now sit behind about 56 kOhm and 0.5 pF, which took that memory to 0.19 mV. The
+current now settles within 0.5% at most 0.68 us after the ramp at the crossings, and the phase margin
+is at least 54.6 degrees there (`signoff sim tests/crossings.toml`).

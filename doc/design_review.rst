@@ -150,12 +150,12 @@ README holds the figures of the present circuit.
      - NTRIM carries about 7 pF of long trim gates fed by 1.25 uA and settled in 4.7 us, so RST_N had
        to be held 6 us after power-up.
      - system
-     - The four reference units drive NTRIM through an lvt source follower loaded by 5 uA, with an
-       RC on the reference node as the dominant pole. The unit current is within 0.03% of its final
-       value when reset is released 1 us after the supply ramp, at every corner and crossing (bias
-       alone, 200 ns ramp). The loop's phase margin is now shown in CI (R26 below).
-     - adc bench (supply ramp, reset 1 us after it, at every corner and crossing) and offset bench
-       (the same start); row bias_loop_phase_margin
+     - The eight reference units drive NTRIM through a native source follower loaded by 15 uA, with
+       an RC on the reference node as the dominant pole, and the mirror node carries small PMOS gates
+       (R27 below). The loop's phase margin is shown in CI (R26 below).
+     - startup.trim_error_pct (row trim_startup, at most 0.5% from the release 1 us after a 100 ns
+       ramp of VDD and IBIAS until 64 clocks later, every corner), run once at the crossings; adc and
+       offset benches (the same ramp and release); row bias_loop_phase_margin
    * - R15
      - At ff_hot some sampler devices saw 2.06 to 2.11 V at each track start, and the gate-discharge
        cascode about 2.1 V at the hold start with 1.4 V in.
@@ -266,7 +266,8 @@ rerun since.
 
 A review of the drawn core read its netlists, the layout script and its extraction, with DC sweeps of
 process, resistor corner, temperature and supply, and found five cases that no row saw. R22 to R26 are
-taken here. Figures are `signoff sim` runs on the extracted core at revision d394b06 unless named;
+taken here, and R27 came from a later start-up run. Figures are `signoff sim` runs on the extracted
+core at revision d394b06 unless named;
 the README holds the CI figures.
 
 .. list-table::
@@ -326,6 +327,12 @@ the README holds the CI figures.
        at tt / ss_cold / ff_hot, at least 50.9 at the crossings.
      - stability.phase_margin_deg (row bias_loop_phase_margin, at least 45 degrees, every corner),
        run once at the crossings
+   * - R27
+     - After a 100 ns power-up the trim current was 0% of its settled value at reset release (tt,
+       ss_cold).
+     - system
+     - Small mirror gates, doubled reference current, faster follower (doc/design_failures.rst).
+     - row trim_startup; adc and offset benches
 
 The comment in the bias block that the reference units' drains sit near the array's was wrong (1.47 V
 against 0.30 to 0.48 V). The reference units now sit under their own copy of the array's cascode, and

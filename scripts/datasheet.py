@@ -28,6 +28,7 @@ CHARACTERISTICS = (
     ("converter_offset", "converter offset from the fit, against ideal", "codes", "adc bench: transistors with the logic, extracted comparator"),
     ("offset_trimmed", "comparator offset after trim, worst of six samples", "mV", "offset bench: transistors with the logic, extracted comparator, mismatch"),
     ("done_clocks", "reset release to DONE", "clocks", "offset bench: transistors with the logic"),
+    ("trim_startup", "trim current error from RST_N release to 64 clocks later, 100 ns power-up", "%", "startup bench: schematic bias, extracted comparator"),
     ("decision_time", "decision time at 1 mV, plain or after full scale", "ns", "decision bench: extracted comparator"),
     ("input_noise", "comparator input noise (estimate from .noise)", "mV rms", "noise bench: extracted comparator"),
     ("kickback", "kick-back held on the top plates", "mV", "kickback bench: extracted comparator, schematic DAC and sampler"),
@@ -301,6 +302,8 @@ def gather(root):
     facts["core_values"] = read_values(signoff / "comparator" / "spec" / "values.csv")
     facts["gain"] = {corner: bench_figure(spec, "adc", corner, "fit_gain") for corner in CORNERS}
     facts["adc_trim"] = {corner: bench_figure(spec, "adc", corner, "trim_code") for corner in CORNERS}
+    facts["startup_error"] = max(bench_figure(spec, "startup", corner, "trim_error_pct") for corner in CORNERS)
+    facts["startup_settle"] = max(bench_figure(spec, "startup", corner, "settle_us") for corner in CORNERS)
     facts["model"] = {}
     for corner in CORNERS:
         facts["model"][corner] = {name: bench_figure(spec, "model", corner, name)
@@ -387,8 +390,12 @@ def write(root, out):
         "",
         table(("condition", "min", "typical", "max", "unit"), CONDITIONS),
         "",
-        "RST_N is released on a rising CLK edge, at the same time at both channels of a receiver. Every "
-        "whole-converter bench ramps the supply and releases RST_N 1 us after it, at every corner.",
+        "RST_N is released on a rising CLK edge, at the same time at both channels of a receiver. VDD and "
+        "IBIAS may rise together in as little as 100 ns. The trim current is then settled when RST_N is "
+        f"released 1 us later, within {facts['startup_error']:.3f}% of its final value until DONE at every "
+        f"corner (start-up bench), and within 0.5% {facts['startup_settle']:.2f} us after the ramp at the "
+        "slowest corner. The adc and offset benches ramp VDD and IBIAS together in 100 ns and release "
+        "RST_N 1 us later.",
         "",
         "## Full scale and gain",
         "",

@@ -183,7 +183,8 @@ mirror are cascoded, the reference units sit under a copy of the array's cascode
 follower drives NTRIM, so the unit current does not follow the supply.
 
 One offset run at ss_cold, trimmed at 1.62 V and then stepped to 1.98 V before the trimmed loop (a
-changed copy of the offset bench, outside CI, revision d394b06, samples 1 and 2), read -0.494 mV at code
+changed copy of the offset bench, outside CI, revision d394b06 with the earlier trim reference,
+samples 1 and 2, not repeated on the present one, whose supply move the row trim_supply_shift holds), read -0.494 mV at code
 33 and -0.668 mV at code 26, against +0.579 and -0.228 mV for the same draws at 1.62 V throughout: moves
 of 1.07 and 0.44 mV, within the 2 mV limit.
 
@@ -262,34 +263,38 @@ The offset before trim is read at code 32 with the half-step unit off, which is 
 ### Crossings
 
 Each block's shortest bench and one whole-converter run went once through the crossings of the
-specification's ranges, outside CI, with `signoff sim tests/crossings.toml BENCH --corner NAME` on
-revision d394b06 (extracted comparator, the other blocks schematic). ss_cold is the slow and cold
-crossing. Fast and hot at low supply is ff at 1.62 V and 85 C. Passives against transistors are ss
-transistors with res and cap low (1.62 V, -40 C) and ff transistors with res and cap high (1.98 V,
-85 C). The fourth, ss transistors with res and cap low at 1.62 V and 85 C, is where the trim cascodes
-had least headroom. Every row held at every crossing. The model, agreement, offset, tracking and
-supply benches and the flow were not run at the crossings.
+specification's ranges, outside CI, with `signoff sim tests/crossings.toml BENCH --corner NAME`
+(extracted comparator, the other blocks schematic). ss_cold is the slow and cold crossing. Fast and
+hot at low supply is ff at 1.62 V and 85 C. Passives against transistors are ss transistors with res
+and cap low (1.62 V, -40 C) and ff transistors with res and cap high (1.98 V, 85 C). The fourth, ss
+transistors with res and cap low at 1.62 V and 85 C, is where the trim cascodes have least headroom.
+Every row held at every crossing. Every bench that holds the bias block ran on the present circuit.
+The sampler rows are of revision d394b06, because the sampler bench holds no block that
+has changed since. The model, agreement, offset, tracking and supply benches and the flow were not
+run at the crossings.
 
 | bench, figure | limit | ff, 1.62 V, 85 C | ss, res low, -40 C | ff, res high | ss, res low, 85 C |
 |---|---|---|---|---|---|
-| adc, largest code error | 2.0 LSB | 0.427 | 0.531 | 0.571 | 0.854 |
-| adc, trim code (DONE at 54 clocks) | | 34 | 33 | 33 | 34 |
-| adc, preamp_hold | 38 mV | 16.6 | 23.2 | 12.7 | 20.4 |
-| adc, converter offset | 1.5 codes | 0.175 | 0.590 | 0.708 | 0.054 |
-| sampler, Ron worst / spread | 250 / 60 Ohm | 148.5 / 18.4 | 119.9 / 18.3 | 111.0 / 8.1 | 188.4 / 28.2 |
-| sampler, vstress | 2.03 V | 1.737 | 1.898 | 2.021 | 1.855 |
-| decision time | 3.0 ns (1.9 own) | 0.920 | 1.648 | 0.645 | 1.472 |
-| decision memory | 0.25 mV | 0.073 | 0.064 | 0.072 | 0.158 |
-| kickback | 1.0 mV | 0.0985 | 0.0035 | 0.0018 | 0.0101 |
-| noise, estimate | 0.6 mV rms | 0.508 | 0.371 | 0.436 | 0.533 |
-| trim range, each way | 40 mV | 60.6 | 49.8 | 61.0 | 63.1 |
-| trim cascode margin | 50 mV | 271 | 185 | 594 | 61.1 |
-| trim supply shift | 1.0 mV | 0.405 | 0.234 | 0.403 | 0.378 |
-| follower loop phase margin | 45 degrees | 51.8 | 50.9 | 63.8 | 51.8 |
+| adc, largest code error | 2.0 LSB | 0.427 | 0.306 | 0.571 | 0.591 |
+| adc, trim code (DONE at 54 clocks) | | 34 | 34 | 34 | 34 |
+| adc, preamp_hold | 38 mV | 16.6 | 23.8 | 12.9 | 20.4 |
+| adc, converter offset | 1.5 codes | 0.175 | 0.294 | 0.292 | 0.062 |
+| start-up, trim current error from the release, % | 0.5 | 0.0010 | 0.0042 | 0.0011 | 0.0034 |
+| start-up, settled within 0.5% after the ramp, us | | 0.54 | 0.57 | 0.68 | 0.57 |
+| sampler, Ron worst / spread (d394b06) | 250 / 60 Ohm | 148.5 / 18.4 | 119.9 / 18.3 | 111.0 / 8.1 | 188.4 / 28.2 |
+| sampler, vstress (d394b06) | 2.03 V | 1.737 | 1.898 | 2.021 | 1.855 |
+| decision time | 3.0 ns (1.9 own) | 0.922 | 1.641 | 0.647 | 1.472 |
+| decision memory | 0.25 mV | 0.059 | 0.008 | 0.037 | 0.153 |
+| kickback | 1.0 mV | 0.0986 | 0.0035 | 0.0018 | 0.0101 |
+| noise, estimate | 0.6 mV rms | 0.512 | 0.376 | 0.444 | 0.537 |
+| trim range, each way | 40 mV | 60.7 | 49.8 | 61.1 | 63.2 |
+| trim cascode margin | 50 mV | 267 | 181 | 587 | 59.0 |
+| trim supply shift | 1.0 mV | 0.437 | 0.253 | 0.434 | 0.399 |
+| follower loop phase margin | 45 degrees | 56.0 | 54.6 | 70.3 | 55.2 |
 
 The decision bench also ran once at ss, 1.62 V, 85 C with res and cap typical, where the memory of the
-drawn core was largest before its repair (design review R23): 0.202 mV, with a decision time of
-1.46 ns (scratch configuration of that corner, outside CI).
+drawn core was largest before its repair (design review R23): 0.191 mV, with a decision time of
+1.45 ns (scratch configuration of that corner, outside CI, submitted circuit).
 
 ## The drawn core
 
@@ -416,11 +421,11 @@ decision time on its extracted netlist) with the planted layout fault.
 | DONE | out | calibration finished, 54 clocks after reset release |
 | TRIM[5:0] | out | trim code, for read-back |
 
-RST_N may be released 1 us after VDD and IBIAS are up. The trim units' bias line is driven by a
-source follower, which settled within 0.03% by then at every corner and crossing on revision e0c36b7
-(bias alone, outside CI). The follower is now a native device under a cascoded mirror, and that
-check was not repeated; every whole-converter bench of this revision releases reset 1 us after its
-supply ramp, at every corner, and trims. RST_N must be released synchronously
+RST_N may be released 1 us after VDD and IBIAS are up, and the two may rise together in as little as
+100 ns. The start-up bench (benches/startup.sp) ramps both in 100 ns with the bias block and the
+extracted comparator, and reads the trim current at code 0 against its settled value from that
+release until 64 clocks later (row trim_startup, at most 0.5%). The adc and offset benches ramp VDD
+and IBIAS together the same way and release reset 1 us after the ramp. RST_N must be released synchronously
 to CLK, on a rising CLK edge, and at the same time at both channels, so that each channel's synchroniser
 frees it on the same CLKL edge (5 ns of setup and hold, against at most 1.49 ns of recovery of the kit
 flip-flop at ss_cold). Both channels then sample on the same edge for as long as they run.

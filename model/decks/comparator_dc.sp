@@ -8,10 +8,11 @@ xbias ibias nbias ntrim vcasc vdd 0 bias
 * BALANCING LOOP
 * Bench equipment: with vloop at 1 a gain of 1e4 drives INP until the preamplifier outputs
 * balance, so one operating point gives the trip point; INN mirrors INP about VCM. With
-* vloop at 0, INP follows vsweep for an open-loop sweep.
+* vloop at 0, INP follows vsweep for an open-loop sweep. The drive is bounded to 0.2 V by a
+* tanh, because the unbounded gain sent Newton's method astray at code 63 at ff, -40 C.
 vloop loop 0 1
 vsweep sweep 0 0
-binp inp 0 v={vcm} + v(sweep) + v(loop)*5e3*(v(xcomp.outn) - v(xcomp.outp))
+binp inp 0 v={vcm} + v(sweep) + v(loop)*0.2*tanh(2.5e4*(v(xcomp.outn) - v(xcomp.outp)))
 binn inn 0 v={2*vcm} - v(inp)
 
 * CONTROLS

@@ -407,3 +407,13 @@ Three tries, each on copies of the start-up deck with the bias block changed, le
 The load's gates now sit behind about 56 kOhm and 0.5 pF, which took that memory to 0.19 mV. The
 current now settles within 0.5% at most 0.68 us after the ramp at the crossings, and the phase margin
 is at least 54.6 degrees there (`signoff sim tests/crossings.toml`).
+
+Model trim sweep lost at code 63
+--------------------------------
+
+With the mended trim reference, the model bench's DC balance of the 64 trim codes did not converge
+from code 62 to 63 at ff_hot and -40 C, and the CI run stopped there. ngspice's fallbacks, or other
+iteration limits, returned trip points 2.4 mV under or 3.3 mV over the 47.82 mV of a separate
+operating point. The balancing source's gain of 5e3 was unbounded, so Newton's steps swung INP by
+volts. It is now bounded at 0.2 V by a tanh with the same gain at balance, and the sweep reaches
+47.82 mV.

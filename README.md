@@ -32,51 +32,50 @@ every bench that holds it, the model bench's block runs included; the other bloc
 with estimated wire loads. signoff's own table marks every row "on the schematic", although the
 comparator in them is the extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The figures come from the
-clean-clone CI run of revision a7c1ec2 (`signoff run signoff/rutile.toml`, whose whole table is
-build/signoff/rutile/spec/table.md), which ended SIGNOFF OPEN: two rows are missed and listed in
-signoff/pending (below the table). The offset rows are over six mismatch samples at each corner. The
-CI run of d394b06, the same circuit before the pending list changed, gave every row the same value.
+clean-clone CI run of revision af8155d (`signoff run signoff/rutile.toml`, whose whole table is
+build/signoff/rutile/spec/table.md), which ended SIGNOFF OPEN: one row has no value and is listed in
+signoff/pending (below the table). The offset rows are over six mismatch samples at each corner.
 
 | row (bench) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.505 | 1.235 | 0.427 |
-| trim code and DONE clock of the adc run, one mismatch draw a corner | | 34, 54 | 33, 54 | 35, 54 |
-| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.296 | 0.137 | 0.175 |
-| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 38 mV | 16.0 | 33.5 | 11.9 |
-| offset_trimmed, worst of six samples (offset), missed at ss_cold and pending | 2.0 mV | 0.488 | 3.301 | 0.921 |
-| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 1.503 | |
-| decision_logic_budget, the same figure at every corner (decision, own row) | 1.9 ns | 0.907 | 1.503 | 0.656 |
-| decision_memory, input-referred memory of a full-scale decision (decision, own row) | 0.25 mV | 0.050 | 0.086 | 0.049 |
-| input_noise, estimate (noise) | 0.6 mV rms | 0.411 | 0.317 | 0.549 |
-| kickback held on the top plates (kickback) | 1.0 mV | 0.0026 | 0.0008 | 0.0003 |
-| trim_range_low and trim_range_high, balancing input at codes 0 and 63 (trim, own rows) | at least 40 mV | 55.7 | 49.8 | 61.0 |
-| cascode_margin, least trim cascode Vds - Vdsat (trim, own row) | at least 50 mV | 382 | 181 | 602 |
-| trim_supply_shift, move of the range ends from 1.62 to 1.98 V (trim, own row) | 1.0 mV | 0.306 | 0.250 | 0.401 |
-| bias_loop_phase_margin, trim reference's follower loop (stability, own row) | at least 45 degrees | 57.8 | 62.8 | 52.1 |
-| sndr, -1 dBFS near Nyquist after calibration (model) | at least 55 dB | 57.45 | 58.32 | 56.31 |
+| conversion_typical, conversion_corners, largest code error from the fit (adc) | 1.0 LSB at tt, 2.0 LSB | 0.555 | 1.235 | 0.427 |
+| trim code and DONE clock of the adc run, one mismatch draw a corner | | 33, 54 | 33, 54 | 35, 54 |
+| converter_offset, fit offset against its ideal (adc, own row) | 1.5 codes | 0.587 | 0.137 | 0.175 |
+| preamp_hold, preamplifier output when SAMPLE falls near full scale (adc, own row) | 38 mV | 15.8 | 34.0 | 11.9 |
+| offset_trimmed, worst of six samples (offset) | 2.0 mV | 0.663 | 0.738 | 1.089 |
+| trim_startup, trim current error from the release to 64 clocks later (startup, own row) | 0.5% | 0.0035 | 0.0084 | 0.0011 |
+| decision_time at 1 mV, worst of plain and after full scale (decision) | 3.0 ns at ss_cold | | 1.497 | |
+| decision_logic_budget, the same figure at every corner (decision, own row) | 1.9 ns | 0.908 | 1.497 | 0.657 |
+| decision_memory, input-referred memory of a full-scale decision (decision, own row) | 0.25 mV | 0.007 | 0.039 | 0.031 |
+| input_noise, estimate (noise) | 0.6 mV rms | 0.417 | 0.327 | 0.553 |
+| kickback held on the top plates (kickback) | 1.0 mV | 0.0026 | 0.0009 | 0.0002 |
+| trim_range_low and trim_range_high, balancing input at codes 0 and 63 (trim, own rows) | at least 40 mV | 55.7 | 49.8 | 61.1 |
+| cascode_margin, least trim cascode Vds - Vdsat (trim, own row) | at least 50 mV | 377 | 177 | 595 |
+| trim_supply_shift, move of the range ends from 1.62 to 1.98 V (trim, own row) | 1.0 mV | 0.330 | 0.270 | 0.433 |
+| bias_loop_phase_margin, trim reference's follower loop (stability, own row) | at least 45 degrees | 63.2 | 67.6 | 56.2 |
+| sndr, -1 dBFS near Nyquist after calibration (model) | at least 55 dB | 57.41 | 58.27 | 56.23 |
 | model_agreement, trim code of the model against the transistors (agreement), pending | 1 code | no value | no value | no value |
 | model_yield_stretch, 2,000 draws within 2 mV (model, stretch) | at least 99% | 100 | 100 | 100 |
-| model_trim_residual, worst trimmed offset over the trim range (model, own row) | 2.0 mV | 0.907 | 0.828 | 0.977 |
+| model_trim_residual, worst trimmed offset over the trim range (model, own row) | 2.0 mV | 0.912 | 0.845 | 0.984 |
 | model_hd3_agreement, model's HD3 phasor against the transistors' (model, own row) | -75 dBc | -88.3 | -88.8 | -95.8 |
 | sampler_ron, worst over 0.4 to 1.4 V (sampler, own row) | 250 Ohm | 114.8 | 114.1 | 114.2 |
 | sampler_ron_spread (sampler, own row) | 60 Ohm | 10.8 | 15.1 | 9.4 |
 | sampler_vstress, largest voltage across a sampler device (sampler, own row) | 2.03 V | 1.920 | 1.928 | 2.024 |
 | tracking_hd3, -1 dBFS near 4.1 MHz through 1 kOhm (tracking, own row) | -63 dBc | -84.3 | -91.5 | -89.9 |
 
-The two missed rows, as signoff/pending lists them:
+The row without a value, as signoff/pending lists it: model_agreement. Each of the nine runs stopped
+on the bench's own check of a trip-point bracket (0.26 to 0.29 mV against 0.25 mV), so the row has no
+value. This appeared with the later latch edge of revision d394b06 and has not been traced.
 
-- offset_trimmed: sample 5 at ss_cold trimmed to code 15 and left -3.30 mV. The other seventeen
-  samples lie within 0.92 mV. This has not been traced. The same revision held the latch edge back
-  and rebuilt the trim reference, and the spread of the offset before trim at tt doubled (make mc below).
-- model_agreement: each of the nine runs stopped on the bench's own check of a trip-point bracket
-  (0.287 mV against 0.25 mV), so the row has no value. This appeared with the later latch edge and has
-  not been traced.
+The trim current settles within 0.5% of its final value 0.61, 0.72 and 0.53 us after the 100 ns ramp
+at tt, ss_cold and ff_hot (startup bench, settle_us, same run), against the 1 us before RST_N may be
+released.
 
 The rows of one corner alone, in the same run:
 
 | row (bench) | limit | figure |
 |---|---|---|
-| supply_current at tt, logic as kit cells (supply) | 250 uA | 167.6 (121.3 analog, 46.4 logic) |
+| supply_current at tt, logic as kit cells (supply) | 250 uA | 179.0 (132.6 analog, 46.4 logic) |
 | logic_bench, failed checks of 622 (logic, the RTL around the model) | 0 | 0 |
 | logic_reset, unknown outputs after reset (reset, Icarus) | 0 | 0 |
 | flow_violations, routing DRC and antenna markers (flow) | 0 | 0 |
@@ -84,8 +83,8 @@ The rows of one corner alone, in the same run:
 | flow_hold_slack, the same corners (flow) | at least 0 ns | 0.212 |
 
 done_clocks is 54 in every sample. The stretch row offset_trimmed_stretch (1 mV) is missed in one of
-the eighteen samples, the one above. The signoff goal walden_fom_fj, the supply row over 2^ENOB of the SNDR row's worst corner at
-8.33 MS/s, is 67.8 fJ a conversion step. The noise figure is an estimate from .noise of the
+the eighteen samples, sample 5 at ff_hot (code 16, -1.09 mV). The signoff goal walden_fom_fj, the
+supply row over 2^ENOB of the SNDR row's worst corner at 8.33 MS/s, is 73.1 fJ a conversion step. The noise figure is an estimate from .noise of the
 preamplifier with its latch load and of the latch at its input, referred to the comparator input,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The extracted
 wiring on the preamplifier outputs sets its bandwidth. The offset bench of CI measures the trimmed
@@ -97,8 +96,8 @@ capacitance with its parasitic:
 | corner | fit gain (adc run) | full scale, differential | fit gain of the model's codes |
 |---|---|---|---|
 | tt | 1.031 | ±0.970 V | 1.033 |
-| ss_cold | 1.020 | ±0.981 V | 1.025 |
-| ff_hot | 1.041 | ±0.961 V | 1.043 |
+| ss_cold | 1.020 | ±0.980 V | 1.024 |
+| ff_hot | 1.040 | ±0.961 V | 1.043 |
 
 The gains come from the adc runs of the same CI run (one mismatch draw a corner) and from the model
 bench's codes for the same eight inputs.
@@ -125,14 +124,14 @@ through the sign-off netlist, writes model_params.txt into its run folder and ru
 
 | model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, -1 dBFS at 4.09 MHz, 4096 points, and ENOB | 57.45, 9.25 | 58.32, 9.40 | 56.31, 9.06 |
-| codes of the adc inputs, largest difference from the adc run | 1 | 2 | 1 |
+| SNDR, -1 dBFS at 4.09 MHz, 4096 points, and ENOB | 57.41, 9.24 | 58.27, 9.39 | 56.23, 9.05 |
+| codes of the adc inputs, largest difference from the adc run | 2 | 2 | 1 |
 | sampler HD3, model and tracking bench, dBc | -80.8, -84.3 | -88.2, -91.5 | -91.3, -89.9 |
-| worst trimmed offset of 2,000 draws, mV | 1.41 | 1.10 | 1.62 |
-| draws within 2 mV after a trim at -40 C run at 85 C, and the reverse, % | 77.4, 89.1 | 80.8, 90.7 | 75.2, 87.6 |
-| temperature from the trim within which 99% of draws hold 2 mV, C | 51 | 56 | 49 |
+| worst trimmed offset of 2,000 draws, mV | 1.32 | 1.12 | 1.71 |
+| draws within 2 mV after a trim at -40 C run at 85 C, and the reverse, % | 89.0, 96.0 | 90.7, 97.3 | 84.8, 94.4 |
+| temperature from the trim within which 99% of draws hold 2 mV, C | 67 | 73 | 65 |
 
-The model figures are of the CI run of a7c1ec2.
+The model figures are of the CI run of af8155d.
 
 The codes differ from the adc run's by the draw's trimmed offset, which the model does not have, and
 most on the negative inputs. The residue-dependent parasitic costs the SNDR 1.4 dB at ff_hot, as an
@@ -215,7 +214,7 @@ flow only adds the later COMP bound below):
 
 The DAC bits reach their drivers 2.25 ns after the falling CLK edge at ss_cold. COMP is bounded 3.6 ns
 after the rising CLK edge: the clock buffer holds the latch edge back by up to 1.7 ns, and the own row
-decision_logic_budget holds the decision within 1.9 ns of it. The routed logic of a7c1ec2 is 354 cells
+decision_logic_budget holds the decision within 1.9 ns of it. The routed logic of af8155d is 354 cells
 on a core of 6869 um2, with 0.084 ns of setup slack at ss_n40C_1v60 (the COMP path) and 0.027 ns at
 ff_100C_1v95.
 
@@ -234,28 +233,28 @@ about a second.
 `make datasheet` writes doc/datasheet.md and its plots from the report.json files, table and run
 folders of the last `make test` and from the last `make mc`, and stops if the sign-off runs are
 missing. It needs matplotlib. The committed datasheet was written from the clean-clone CI run of
-a7c1ec2 and the `make mc` run described below. Its sentence that each channel trims to within 2 mV
-stands against the pending miss at ss_cold, which its own table shows (3.3 mV).
+af8155d and the `make mc` run described below.
 
 ### Offset over 30 seeds
 
-`make mc` over its 30 seeds at tt on revision d394b06, whose circuit is the submitted one. It runs the
+`make mc` over its 30 seeds at tt on revision b6e8ab9, whose circuit is the submitted one. It runs the
 offset bench through `signoff sim` on the extracted comparator with the untrimmed loop on, so its
-first six draws are CI's samples at tt. Each seed runs the whole offset bench: cold start, reset 1 us
-after the supply ramp, calibration from 1 V between the top plates, then the offset after trim (six
-conversions from 2 mV, within 61 uV) and, at code 32 with the half-step unit off, before it (five
-conversions from 16 mV, within 1 mV).
+first six draws are CI's samples at tt. Each seed runs the whole offset bench: VDD and IBIAS rising
+together in 100 ns, reset 1 us after the ramp, calibration from 1 V between the top plates, then the
+offset after trim (six conversions from 2 mV, within 61 uV) and, at code 32 with the half-step unit
+off, before it (five conversions from 16 mV, within 1 mV).
 
 | figure | value |
 |---|---|
-| offset before trim, mean and sigma | 1.70 mV, 11.49 mV |
-| offset before trim, range | -27.86 to 25.96 mV |
+| offset before trim, mean and sigma | 1.69 mV, 11.39 mV |
+| offset before trim, range | -26.08 to 26.01 mV |
 | trim codes reached | 16 to 47 |
-| worst offset after trim | 0.849 mV (seed 21) |
+| worst offset after trim | 0.912 mV (seeds 20 and 26) |
 | seeds within 2 mV after trim | 30 of 30 |
 
 The spread before trim is twice the 5.34 mV of revision 98f3289 (schematic comparator, old trim
-reference). This has not been traced.
+reference), and the same as on revision d394b06 (11.49 mV), before the trim reference was mended.
+This has not been traced.
 
 The offset before trim is read at code 32 with the half-step unit off, which is half a step (about
 0.9 mV at tt) away from the balance that the search starts from.
@@ -325,17 +324,22 @@ by scripts/layout_png.py (`make layout-png`).
 `signoff run signoff/comparator.toml` finds zero DRC errors (the kit's KLayout deck and Magic's full
 rules) and an LVS match, runs the decision bench on the extracted core at every corner, and the
 planted layout fault (a StrongARM input finger left out) fails LVS. Its decision time (core_decision_time)
-is 1.504 ns at ss_cold, 0.907 ns at tt and 0.656 ns at ff_hot in the CI run of a7c1ec2, against 3.0 ns. signoff/rutile.toml simulates the
+is 1.498 ns at ss_cold, 0.907 ns at tt and 0.658 ns at ff_hot in the CI run of af8155d, against 3.0 ns. signoff/rutile.toml simulates the
 comparator from the same GDS, extracted with capacitance, in every bench that holds it.
 doc/design_failures.rst records the four drawn cores with their figures.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The clean-clone CI run of revision a7c1ec2 on an 8-core machine
-took 18.6 minutes and 114.3 CPU-minutes (user time of the whole .ci/run), within the 150 CPU-minute
-budget. The run of d394b06, the same benches, took 38.5 minutes and 165.3 CPU-minutes with make mc and
-the crossings running beside it, so that figure includes their load. The benches that came with the
-drawn core's review took, alone on the machine or two side by side (`signoff sim`, one thread):
+Each ngspice run is single-threaded. The clean-clone CI run of revision af8155d took 37.8 minutes and
+218.8 CPU-minutes (user time of the whole .ci/run) on an 8-core machine that is slower than the one
+that ran a7c1ec2's CI in 18.6 minutes and 114.3 CPU-minutes. That is over the 150 CPU-minute budget on
+this machine. On the same machine the adc bench at tt took 4.8 minutes alone at a7c1ec2 and 5.0 minutes
+at af8155d's circuit, and six offset samples at tt took 37.0 CPU-minutes with the earlier trim
+reference and 37.9 with the present one (the present benches, side by side). In the CI run of af8155d,
+with eight runs side by side, an adc run took 4.8 to 5.1 minutes, an offset sample 3.4 to 6.8, an
+agreement run 3.9 to 5.4, a model run 5.9 to 6.6, the supply bench 9.0 and a start-up run 2 s. The
+benches that came with the drawn core's review took, alone on the earlier machine or two side by side
+(`signoff sim`, one thread):
 
 | bench | runs in CI | each run |
 |---|---|---|
@@ -424,8 +428,10 @@ decision time on its extracted netlist) with the planted layout fault.
 RST_N may be released 1 us after VDD and IBIAS are up, and the two may rise together in as little as
 100 ns. The start-up bench (benches/startup.sp) ramps both in 100 ns with the bias block and the
 extracted comparator, and reads the trim current at code 0 against its settled value from that
-release until 64 clocks later (row trim_startup, at most 0.5%). The adc and offset benches ramp VDD
-and IBIAS together the same way and release reset 1 us after the ramp. RST_N must be released synchronously
+release until 64 clocks later (row trim_startup, at most 0.5%). In the CI run of af8155d it was within
+0.008% at every corner and had settled within 0.5% at most 0.72 us after the ramp, and within 0.68 us
+at the crossings (Results and Crossings). The adc and offset benches ramp VDD and IBIAS together the
+same way and release reset 1 us after the ramp. RST_N must be released synchronously
 to CLK, on a rising CLK edge, and at the same time at both channels, so that each channel's synchroniser
 frees it on the same CLKL edge (5 ns of setup and hold, against at most 1.49 ns of recovery of the kit
 flip-flop at ss_cold). Both channels then sample on the same edge for as long as they run.

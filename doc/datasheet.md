@@ -16,7 +16,7 @@ Rutile is one channel of a 10-bit, 8.33 MS/s successive-approximation ADC on SKY
  CLK --1k-- clkbuf --> CLKL (logic, inverted), LCLK          bias <-- IBIAS (10 uA)
 ```
 
-The figures come from `make test` at revision a7c1ec2: `signoff run signoff/rutile.toml` ended OPEN and `signoff run signoff/comparator.toml` ended PASS. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low).
+The figures come from `make test` at revision af8155d: `signoff run signoff/rutile.toml` ended OPEN and `signoff run signoff/comparator.toml` ended PASS. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 ## Pins
 
@@ -51,7 +51,7 @@ The figures come from `make test` at revision a7c1ec2: `signoff run signoff/ruti
 | CLK frequency |  | 100 |  | MHz |
 | RST_N release after VDD and IBIAS are up | 1 |  |  | us |
 
-RST_N is released on a rising CLK edge, at the same time at both channels of a receiver. Every whole-converter bench ramps the supply and releases RST_N 1 us after it, at every corner.
+RST_N is released on a rising CLK edge, at the same time at both channels of a receiver. VDD and IBIAS may rise together in as little as 100 ns. The trim current is then settled when RST_N is released 1 us later, within 0.008% of its final value until DONE at every corner (start-up bench), and within 0.5% 0.72 us after the ramp at the slowest corner. The adc and offset benches ramp VDD and IBIAS together in 100 ns and release RST_N 1 us later.
 
 ## Full scale and gain
 
@@ -59,7 +59,7 @@ Every DAC step divides by the top-plate capacitance with its parasitic, so full 
 
 | corner | fit gain | full scale, differential | trim code of the run |
 |---|---|---|---|
-| tt | 1.031 | +-0.970 V | 34 |
+| tt | 1.031 | +-0.970 V | 33 |
 | ss_cold | 1.020 | +-0.980 V | 33 |
 | ff_hot | 1.040 | +-0.961 V | 35 |
 
@@ -69,22 +69,23 @@ Least and greatest are over the three corners and the mismatch samples. Typical 
 
 | parameter | min | typical | max | unit | source |
 |---|---|---|---|---|---|
-| SNDR, -1 dBFS near Nyquist, after calibration | 56.3 | 57.5 | 58.3 | dB | model bench: the model, on block runs with the extracted comparator |
-| largest code error from the fit of eight conversions | 0.427 | 0.505 | 1.24 | LSB | adc bench: transistors with the logic, extracted comparator |
-| converter offset from the fit, against ideal | 0.137 | 0.296 | 0.296 | codes | adc bench: transistors with the logic, extracted comparator |
-| comparator offset after trim, worst of six samples | 0.0133 | 0.488 | 3.3 | mV | offset bench: transistors with the logic, extracted comparator, mismatch |
+| SNDR, -1 dBFS near Nyquist, after calibration | 56.2 | 57.4 | 58.3 | dB | model bench: the model, on block runs with the extracted comparator |
+| largest code error from the fit of eight conversions | 0.427 | 0.555 | 1.24 | LSB | adc bench: transistors with the logic, extracted comparator |
+| converter offset from the fit, against ideal | 0.137 | 0.587 | 0.587 | codes | adc bench: transistors with the logic, extracted comparator |
+| comparator offset after trim, worst of six samples | 0.0469 | 0.663 | 1.09 | mV | offset bench: transistors with the logic, extracted comparator, mismatch |
 | reset release to DONE | 54 | 54 | 54 | clocks | offset bench: transistors with the logic |
+| trim current error from RST_N release to 64 clocks later, 100 ns power-up | 0.00109 | 0.00346 | 0.00837 | % | startup bench: schematic bias, extracted comparator |
 | decision time at 1 mV, plain or after full scale | 1.5 |  | 1.5 | ns | decision bench: extracted comparator |
-| comparator input noise (estimate from .noise) | 0.317 | 0.411 | 0.549 | mV rms | noise bench: extracted comparator |
-| kick-back held on the top plates | 0.0003 | 0.0026 | 0.0026 | mV | kickback bench: extracted comparator, schematic DAC and sampler |
+| comparator input noise (estimate from .noise) | 0.327 | 0.417 | 0.553 | mV rms | noise bench: extracted comparator |
+| kick-back held on the top plates | 0.0002 | 0.0026 | 0.0026 | mV | kickback bench: extracted comparator, schematic DAC and sampler |
 | sampler HD3, -1 dBFS at 4.1 MHz through 1 kOhm | -91.5 | -84.3 | -84.3 | dBc | tracking bench: schematic sampler and DAC |
 | sampler on-resistance, worst over 0.4 to 1.4 V | 114 | 115 | 115 | Ohm | sampler bench: schematic |
-| supply current at 100 MHz, logic included | 168 | 168 | 168 | uA | supply bench: transistors, logic as kit cells |
+| supply current at 100 MHz, logic included | 179 | 179 | 179 | uA | supply bench: transistors, logic as kit cells |
 | trim code, model against transistors, three draws |  | not measured |  | codes | agreement bench: model and extracted comparator, one draw |
 | model yield, trimmed offset within 2 mV | 100 | 100 | 100 | % | model bench: the model, 2,000 draws |
-| decision time of the drawn core alone, every corner | 0.656 | 0.907 | 1.5 | ns | decision bench of the comparator configuration: extracted comparator |
+| decision time of the drawn core alone, every corner | 0.658 | 0.907 | 1.5 | ns | decision bench of the comparator configuration: extracted comparator |
 
-The model's ENOB at the worst corner (ff_hot) is 9.06 bits.
+The model's ENOB at the worst corner (ff_hot) is 9.05 bits.
 
 ## Timing
 
@@ -97,7 +98,7 @@ The model's ENOB at the worst corner (ff_hot) is 9.06 bits.
 
 ## Power
 
-The supply current at tt is 167.6 uA (121.3 uA in the analog blocks and 46.4 uA in the logic as kit cells, supply bench). With the model's SNDR at the worst corner this is a Walden figure of merit of 68 fJ a conversion step (the sign-off goal walden_fom_fj).
+The supply current at tt is 179.0 uA (132.6 uA in the analog blocks and 46.4 uA in the logic as kit cells, supply bench). With the model's SNDR at the worst corner this is a Walden figure of merit of 73 fJ a conversion step (the sign-off goal walden_fom_fj).
 
 ## Area
 
@@ -105,7 +106,7 @@ The drawn comparator core is 103.4 x 66.6 um. The SAR logic, through the stock f
 
 ## Two channels for I and Q
 
-Both channels take one CLK and one RST_N, released on a rising CLK edge, so both synchronisers free their controllers on the same edge and both sample on the same edge from then on. Each channel trims its own comparator to within 2 mV, so the two agree in offset to within 4 mV. The trim step follows the preamplifier's gm, which falls as the die warms, so a trim holds only near the temperature at which it was made. In the model, one trim holds 2 mV for 99% of draws within 49 C of the temperature of the trim at the worst corner, and 75% of draws hold it from one end of the range to the other. The model takes the untrimmed offset as constant over temperature. A reset re-trims a channel at the present temperature, and two channels drift apart by at most the sum of their drifts.
+Both channels take one CLK and one RST_N, released on a rising CLK edge, so both synchronisers free their controllers on the same edge and both sample on the same edge from then on. Each channel trims its own comparator to within 2 mV, so the two agree in offset to within 4 mV. The trim step follows the preamplifier's gm, which falls as the die warms, so a trim holds only near the temperature at which it was made. In the model, one trim holds 2 mV for 99% of draws within 65 C of the temperature of the trim at the worst corner, and 85% of draws hold it from one end of the range to the other. The model takes the untrimmed offset as constant over temperature. A reset re-trims a channel at the present temperature, and two channels drift apart by at most the sum of their drifts.
 
 ## Plots
 
@@ -115,7 +116,7 @@ Both channels take one CLK and one RST_N, released on a rising CLK edge, so both
 
 ![decision time](datasheet_decision.png)
 
-`make mc` runs the offset bench through signoff over its seeds at tt on the extracted comparator, with the untrimmed loop on, and its first six seeds are those of the sign-off samples at tt. Its loops resolve 61 uV after trim and 1 mV before it. Before trim: mean 1.70 mV, sigma 11.49 mV, from -27.86 to 25.96 mV. Trim codes from 16 to 47. Worst after trim 0.849 mV at seed 21; 30 of 30 within 2 mV.
+`make mc` runs the offset bench through signoff over its seeds at tt on the extracted comparator, with the untrimmed loop on, and its first six seeds are those of the sign-off samples at tt. Its loops resolve 61 uV after trim and 1 mV before it. Before trim: mean 1.69 mV, sigma 11.39 mV, from -26.08 to 26.01 mV. Trim codes from 16 to 47. Worst after trim 0.912 mV at seed 26; 30 of 30 within 2 mV.
 
 ![offset before and after trim](datasheet_offset.png)
 

@@ -25,7 +25,7 @@ xsink_cascode pgate IBIAS sink VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 a
 * drain voltage whatever the reference node does. The cascode gate sits a narrow diode's drop
 * under VDD, which leaves each mirror device at least 0.14 V above saturation.
 * Every PMOS gate on pgate is W=8 L=1. The supply ramp lifts pgate with VDD and only the
-* sink pulls it back, so 640 um2 of gates (W=32 L=4) held it high for 0.8 us at ss_cold.
+* 2.25 uA sink pulls it back, so the gate area on pgate sets how late the trim current starts.
 xpdiode1 pdiode_drain1 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpdiode_cascode1 pgate mirror_cascode_gate pdiode_drain1 VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpdiode2 pdiode_drain2 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -73,9 +73,8 @@ xpull3 NTRIM pull_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 p
 xpull4 NTRIM pull_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpull5 NTRIM pull_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpull6 NTRIM pull_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The load's gates sit behind about 56 kOhm and 0.5 pF. On IBIAS itself they passed the
-* tail's kick at each full-scale decision on to NTRIM, and the decision memory at ss,
-* 1.62 V, 85 C rose from 0.20 to 0.25 mV.
+* The load's gates sit behind about 56 kOhm and 0.5 pF, so the tail's kick on IBIAS at each
+* full-scale decision does not reach NTRIM through them as decision memory.
 xpull_filter IBIAS pull_gate VSS sky130_fd_pr__res_high_po_0p35 L=55
 xpull_hold pull_gate VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 

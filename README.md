@@ -338,8 +338,9 @@ at af8155d's circuit, and six offset samples at tt took 37.0 CPU-minutes with th
 reference and 37.9 with the present one (the present benches, side by side). In the CI run of af8155d,
 with eight runs side by side, an adc run took 4.8 to 5.1 minutes, an offset sample 3.4 to 6.8, an
 agreement run 3.9 to 5.4, a model run 5.9 to 6.6, the supply bench 9.0 and a start-up run 2 s. The
-benches that came with the drawn core's review took, alone on the earlier machine or two side by side
-(`signoff sim`, one thread):
+benches that came with the drawn core's review took, on revision d394b06 with the earlier trim reference,
+alone on the earlier machine or two side by side (`signoff sim`, one thread). They were not repeated,
+because the CI run above gives the present times:
 
 | bench | runs in CI | each run |
 |---|---|---|
@@ -350,7 +351,8 @@ benches that came with the drawn core's review took, alone on the earlier machin
 
 The CI runs of 9c1e6a8 and 98f3289 took 18.8 and 23.0 minutes, and 110.1 and 132.2 CPU-minutes.
 The benches that came with the model, the agreement, the logic bench and the flow took, each run in the
-CI run of 98f3289 with eight runs side by side (wall time, one thread unless noted):
+CI run of 98f3289 with eight runs side by side (wall time, one thread unless noted). This table is kept
+for the comparison with that run, and the present times are above:
 
 | bench | runs in CI | each run |
 |---|---|---|

@@ -417,3 +417,13 @@ iteration limits, returned trip points 2.4 mV under or 3.3 mV over the 47.82 mV 
 operating point. The balancing source's gain of 5e3 was unbounded, so Newton's steps swung INP by
 volts. It is now bounded at 0.2 V by a tanh with the same gain at balance, and the sweep reaches
 47.82 mV.
+
+Datasheet claims beyond the runs
+--------------------------------
+
+The section on two channels said that each channel trims to within 2 mV and that two agree within
+4 mV, from the limit alone, while a CI run had left ss_cold sample 5 at -3.30 mV. The sentence is now
+written by scripts/datasheet.py from the offset bench's samples: the largest trimmed offset, any sample
+over the limit, and twice the largest for two channels. The supply current row, the Power section and
+the figure of merit gave the VDD current without saying so; they now say that the currents into
+VREFP, VREFN, VCM and IBIAS are not included.

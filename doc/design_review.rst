@@ -333,6 +333,13 @@ the README holds the CI figures.
      - system
      - Small mirror gates, doubled reference current, faster follower (doc/design_failures.rst).
      - row trim_startup; adc and offset benches
+   * - R28
+     - The datasheet gave two channels' offset agreement from the limit, and VDD current as supply
+       current.
+     - documents
+     - Agreement written from the offset samples; VREFP, VREFN, VCM and IBIAS currents named as
+       excluded.
+     - tests/test_datasheet.py
 
 The comment in the bias block that the reference units' drains sit near the array's was wrong (1.47 V
 against 0.30 to 0.48 V). The reference units now sit under their own copy of the array's cascode, and

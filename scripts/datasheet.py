@@ -18,8 +18,10 @@ CORNER_ABOUT = {
     "ss_cold": "ss, 1.62 V, -40 C, res and cap high",
     "ff_hot": "ff, 1.98 V, 85 C, res and cap low",
 }
+CORNER = r"[A-Za-z0-9_]+"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SAMPLE_RATE = 100e6 / 12
+TRIM_LIMIT_MV = 2.0  # the specification's limit on offset_trimmed
 
 # Electrical characteristics: row of the sign-off table, what it is, its unit and what it simulates
 CHARACTERISTICS = (
@@ -34,7 +36,7 @@ CHARACTERISTICS = (
     ("kickback", "kick-back held on the top plates", "mV", "kickback bench: extracted comparator, schematic DAC and sampler"),
     ("tracking_hd3", "sampler HD3, -1 dBFS at 4.1 MHz through 1 kOhm", "dBc", "tracking bench: schematic sampler and DAC"),
     ("sampler_ron", "sampler on-resistance, worst over 0.4 to 1.4 V", "Ohm", "sampler bench: schematic"),
-    ("supply_current", "supply current at 100 MHz, logic included", "uA", "supply bench: transistors, logic as kit cells"),
+    ("supply_current", "supply current at VDD at 100 MHz, logic included; the currents into VREFP, VREFN, VCM and IBIAS are not included", "uA", "supply bench: transistors, logic as kit cells"),
     ("model_agreement", "trim code, model against transistors, three draws", "codes", "agreement bench: model and extracted comparator, one draw"),
     ("model_yield_stretch", "model yield, trimmed offset within 2 mV", "%", "model bench: the model, 2,000 draws"),
 )
@@ -61,6 +63,12 @@ def read_report(folder):
 
 def read_values(path):
     """Row values by row name, each a list of (corner, value) over corners and samples."""
+    return {name: [(re.match(CORNER, where)[0], value) for where, value in records]
+            for name, records in read_records(path).items()}
+
+
+def read_records(path):
+    """Row values by row name, each a list of (where, value), where naming the corner and sample."""
     rows = {}
     try:
         with open(path, newline="") as handle:
@@ -72,10 +80,9 @@ def read_values(path):
             name, where, value = record["row"], record["where"], float(record["value"])
         except (KeyError, TypeError, ValueError):
             raise DatasheetError(f"{path}:{number}: not a row, corner and number") from None
-        corner = re.match(r"[A-Za-z0-9_]+", where)
-        if not corner:
+        if not re.match(CORNER, where):
             raise DatasheetError(f"{path}:{number}: no corner in '{where}'")
-        rows.setdefault(name, []).append((corner[0], value))
+        rows.setdefault(name, []).append((where, value))
     if not rows:
         raise DatasheetError(f"{path} holds no row")
     return rows
@@ -299,6 +306,7 @@ def gather(root):
     spec = signoff / "rutile" / "spec"
     facts["spec"] = spec
     facts["values"] = read_values(spec / "values.csv")
+    facts["trimmed"] = read_records(spec / "values.csv").get("offset_trimmed")
     facts["core_values"] = read_values(signoff / "comparator" / "spec" / "values.csv")
     facts["gain"] = {corner: bench_figure(spec, "adc", corner, "fit_gain") for corner in CORNERS}
     facts["adc_trim"] = {corner: bench_figure(spec, "adc", corner, "trim_code") for corner in CORNERS}
@@ -313,6 +321,28 @@ def gather(root):
     facts["flow"] = {name: bench_figure(spec, "flow", "", name) for name in ("cell_count", "core_area_um2")}
     facts["mc"] = read_mc(root / "build" / "mc")
     return facts
+
+
+def trimmed_offset(records, limit=TRIM_LIMIT_MV):
+    """The datasheet's sentence on what the offset bench's samples show of the trimmed offset.
+
+    records are (where, magnitude in mV) of the row offset_trimmed, one a sample.
+    """
+    if not records:
+        raise DatasheetError("no offset_trimmed value")
+    where, worst = max(records, key=lambda record: abs(record[1]))
+    worst = abs(worst)
+    corners = len({re.match(CORNER, place)[0] for place, _ in records})
+    misses = [(place, abs(value)) for place, value in records if abs(value) > limit]
+    text = f"In the {len(records)} samples of the offset bench, over {corners} corners, "
+    if misses:
+        text += (f"{len(records) - len(misses)} trimmed to within {limit:g} mV, and "
+                 + ", ".join(f"{place} was left at {value:.2f} mV" for place, value in misses)
+                 + ", where the row offset_trimmed fails")
+    else:
+        text += f"every trimmed offset was within {limit:g} mV, the largest {worst:.2f} mV at {where}"
+    return text + (f", so two channels, each trimmed as well as the worst of these, agree in offset to within "
+                   f"{2 * worst:.2f} mV.")
 
 
 def model_table(facts, corner, kind, columns=2):
@@ -426,10 +456,11 @@ def write(root, out):
         "",
         "## Power",
         "",
-        f"The supply current at tt is {supply['idd_ua']:.1f} uA ({supply['idd_analog_ua']:.1f} uA in the analog "
-        f"blocks and {supply['idd_logic_ua']:.1f} uA in the logic as kit cells, supply bench). With the "
-        f"model's SNDR at the worst corner this is a Walden figure of merit of {fom:.0f} fJ a conversion step "
-        "(the sign-off goal walden_fom_fj).",
+        f"The supply current at VDD at tt is {supply['idd_ua']:.1f} uA ({supply['idd_analog_ua']:.1f} uA in the "
+        f"analog blocks and {supply['idd_logic_ua']:.1f} uA in the logic as kit cells, supply bench); the "
+        "currents into VREFP, VREFN, VCM and IBIAS are not included. With the model's SNDR at the worst corner "
+        f"this VDD current gives a Walden figure of merit of {fom:.0f} fJ a conversion step (the sign-off goal "
+        "walden_fom_fj).",
         "",
         "## Area",
         "",
@@ -441,8 +472,8 @@ def write(root, out):
         "",
         "Both channels take one CLK and one RST_N, released on a rising CLK edge, so both synchronisers free "
         "their controllers on the same edge and both sample on the same edge from then on. Each channel trims "
-        "its own comparator to within 2 mV, so the two agree in offset to within 4 mV. The trim step follows "
-        "the preamplifier's gm, which falls as the die warms, so a trim holds only near the temperature at "
+        f"its own comparator. {trimmed_offset(facts['trimmed'])} The trim step follows the preamplifier's gm, "
+        "which falls as the die warms, so a trim holds only near the temperature at "
         f"which it was made. In the model, one trim holds 2 mV for 99% of draws within {window:.0f} C of the "
         "temperature of the trim at the worst corner, and "
         f"{min(model[corner]['drift_yield_pct'] for corner in CORNERS):.0f}% of draws hold it from one end of "

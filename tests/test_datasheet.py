@@ -41,6 +41,36 @@ class Values(unittest.TestCase):
                 datasheet.read_values(path)
 
 
+    def test_records_keep_the_sample(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "row,where,value,unit,netlist\n"
+                                      "offset_trimmed,tt sample 1,0.4,mV,schematic\n"
+                                      "offset_trimmed,ss_cold sample 2,1.5,mV,schematic\n")
+            rows = datasheet.read_records(path)
+        self.assertEqual(rows["offset_trimmed"], [("tt sample 1", 0.4), ("ss_cold sample 2", 1.5)])
+
+
+class TrimmedOffset(unittest.TestCase):
+    def test_largest_named_and_doubled_in_either_order(self):
+        records = [("tt sample 1", 0.41), ("ff_hot sample 5", 1.09), ("ss_cold sample 2", 0.74)]
+        for order in (records, records[::-1]):
+            text = datasheet.trimmed_offset(order)
+            self.assertIn("3 samples of the offset bench, over 3 corners", text)
+            self.assertIn("every trimmed offset was within 2 mV, the largest 1.09 mV at ff_hot sample 5", text)
+            self.assertIn("within 2.18 mV.", text)
+
+    def test_a_sample_over_the_limit_is_told(self):
+        text = datasheet.trimmed_offset([("tt sample 1", 0.5), ("ss_cold sample 5", 3.3), ("ss_cold sample 6", 0.2)])
+        self.assertIn("2 trimmed to within 2 mV, and ss_cold sample 5 was left at 3.30 mV", text)
+        self.assertNotIn("every", text)
+        self.assertIn("within 6.60 mV.", text)
+
+    def test_no_sample_fails(self):
+        for records in (None, []):
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.trimmed_offset(records)
+
+
 class Spread(unittest.TestCase):
     def test_typical_is_worst_magnitude_at_tt_in_either_order(self):
         for values in ([("tt", 0.3), ("tt", -1.2), ("ss_cold", 1.9)], [("ss_cold", 1.9), ("tt", -1.2), ("tt", 0.3)]):

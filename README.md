@@ -75,7 +75,7 @@ The rows of one corner alone, in the same run:
 
 | row (bench) | limit | figure |
 |---|---|---|
-| supply_current at tt, logic as kit cells (supply) | 250 uA | 179.0 (132.6 analog, 46.4 logic) |
+| supply_current at tt, at VDD, logic as kit cells; the currents into VREFP, VREFN, VCM and IBIAS are not included (supply) | 250 uA | 179.0 (132.6 analog, 46.4 logic) |
 | logic_bench, failed checks of 622 (logic, the RTL around the model) | 0 | 0 |
 | logic_reset, unknown outputs after reset (reset, Icarus) | 0 | 0 |
 | flow_violations, routing DRC and antenna markers (flow) | 0 | 0 |
@@ -84,7 +84,7 @@ The rows of one corner alone, in the same run:
 
 done_clocks is 54 in every sample. The stretch row offset_trimmed_stretch (1 mV) is missed in one of
 the eighteen samples, sample 5 at ff_hot (code 16, -1.09 mV). The signoff goal walden_fom_fj, the
-supply row over 2^ENOB of the SNDR row's worst corner at 8.33 MS/s, is 73.1 fJ a conversion step. The noise figure is an estimate from .noise of the
+supply row's VDD current (the currents into VREFP, VREFN, VCM and IBIAS are not included) over 2^ENOB of the SNDR row's worst corner at 8.33 MS/s, is 73.1 fJ a conversion step. The noise figure is an estimate from .noise of the
 preamplifier with its latch load and of the latch at its input, referred to the comparator input,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The extracted
 wiring on the preamplifier outputs sets its bandwidth. The offset bench of CI measures the trimmed

@@ -80,7 +80,7 @@ Least and greatest are over the three corners and the mismatch samples. Typical 
 | kick-back held on the top plates | 0.0002 | 0.0026 | 0.0026 | mV | kickback bench: extracted comparator, schematic DAC and sampler |
 | sampler HD3, -1 dBFS at 4.1 MHz through 1 kOhm | -91.5 | -84.3 | -84.3 | dBc | tracking bench: schematic sampler and DAC |
 | sampler on-resistance, worst over 0.4 to 1.4 V | 114 | 115 | 115 | Ohm | sampler bench: schematic |
-| supply current at 100 MHz, logic included | 179 | 179 | 179 | uA | supply bench: transistors, logic as kit cells |
+| supply current at VDD at 100 MHz, logic included; the currents into VREFP, VREFN, VCM and IBIAS are not included | 179 | 179 | 179 | uA | supply bench: transistors, logic as kit cells |
 | trim code, model against transistors, three draws |  | not measured |  | codes | agreement bench: model and extracted comparator, one draw |
 | model yield, trimmed offset within 2 mV | 100 | 100 | 100 | % | model bench: the model, 2,000 draws |
 | decision time of the drawn core alone, every corner | 0.658 | 0.907 | 1.5 | ns | decision bench of the comparator configuration: extracted comparator |
@@ -98,7 +98,7 @@ The model's ENOB at the worst corner (ff_hot) is 9.05 bits.
 
 ## Power
 
-The supply current at tt is 179.0 uA (132.6 uA in the analog blocks and 46.4 uA in the logic as kit cells, supply bench). With the model's SNDR at the worst corner this is a Walden figure of merit of 73 fJ a conversion step (the sign-off goal walden_fom_fj).
+The supply current at VDD at tt is 179.0 uA (132.6 uA in the analog blocks and 46.4 uA in the logic as kit cells, supply bench); the currents into VREFP, VREFN, VCM and IBIAS are not included. With the model's SNDR at the worst corner this VDD current gives a Walden figure of merit of 73 fJ a conversion step (the sign-off goal walden_fom_fj).
 
 ## Area
 
@@ -106,7 +106,7 @@ The drawn comparator core is 103.4 x 66.6 um. The SAR logic, through the stock f
 
 ## Two channels for I and Q
 
-Both channels take one CLK and one RST_N, released on a rising CLK edge, so both synchronisers free their controllers on the same edge and both sample on the same edge from then on. Each channel trims its own comparator to within 2 mV, so the two agree in offset to within 4 mV. The trim step follows the preamplifier's gm, which falls as the die warms, so a trim holds only near the temperature at which it was made. In the model, one trim holds 2 mV for 99% of draws within 65 C of the temperature of the trim at the worst corner, and 85% of draws hold it from one end of the range to the other. The model takes the untrimmed offset as constant over temperature. A reset re-trims a channel at the present temperature, and two channels drift apart by at most the sum of their drifts.
+Both channels take one CLK and one RST_N, released on a rising CLK edge, so both synchronisers free their controllers on the same edge and both sample on the same edge from then on. Each channel trims its own comparator. In the 18 samples of the offset bench, over 3 corners, every trimmed offset was within 2 mV, the largest 1.09 mV at ff_hot sample 5, so two channels, each trimmed as well as the worst of these, agree in offset to within 2.18 mV. The trim step follows the preamplifier's gm, which falls as the die warms, so a trim holds only near the temperature at which it was made. In the model, one trim holds 2 mV for 99% of draws within 65 C of the temperature of the trim at the worst corner, and 85% of draws hold it from one end of the range to the other. The model takes the untrimmed offset as constant over temperature. A reset re-trims a channel at the present temperature, and two channels drift apart by at most the sum of their drifts.
 
 ## Plots
 

@@ -63,8 +63,12 @@ def read_report(folder):
 
 def read_values(path):
     """Row values by row name, each a list of (corner, value) over corners and samples."""
-    return {name: [(re.match(CORNER, where)[0], value) for where, value in records]
-            for name, records in read_records(path).items()}
+    return by_corner(read_records(path))
+
+
+def by_corner(records):
+    """Records of read_records with each place cut to its corner."""
+    return {name: [(re.match(CORNER, where)[0], value) for where, value in rows] for name, rows in records.items()}
 
 
 def read_records(path):
@@ -305,8 +309,9 @@ def gather(root):
     facts = {"report": read_report(signoff / "rutile"), "core_report": read_report(signoff / "comparator")}
     spec = signoff / "rutile" / "spec"
     facts["spec"] = spec
-    facts["values"] = read_values(spec / "values.csv")
-    facts["trimmed"] = read_records(spec / "values.csv").get("offset_trimmed")
+    records = read_records(spec / "values.csv")
+    facts["values"] = by_corner(records)
+    facts["trimmed"] = records.get("offset_trimmed")
     facts["core_values"] = read_values(signoff / "comparator" / "spec" / "values.csv")
     facts["gain"] = {corner: bench_figure(spec, "adc", corner, "fit_gain") for corner in CORNERS}
     facts["adc_trim"] = {corner: bench_figure(spec, "adc", corner, "trim_code") for corner in CORNERS}

@@ -40,7 +40,6 @@ class Values(unittest.TestCase):
             with self.assertRaises(datasheet.DatasheetError):
                 datasheet.read_values(path)
 
-
     def test_records_keep_the_sample(self):
         with tempfile.TemporaryDirectory() as folder:
             path = self.write(folder, "row,where,value,unit,netlist\n"

@@ -35,6 +35,8 @@ comparator in them is the extracted netlist. The corners are tt (1.8 V, 27 C), s
 clean-clone CI run of revision af8155d (`signoff run signoff/rutile.toml`, whose whole table is
 build/signoff/rutile/spec/table.md), which ended SIGNOFF OPEN: one row has no value and is listed in
 signoff/pending (below the table). The offset rows are over six mismatch samples at each corner.
+No circuit, bench or model deck has changed since af8155d, and the clean-clone CI run of ebb753a gave
+the same values, row for row.
 
 | row (bench) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -330,10 +332,10 @@ doc/design_failures.rst records the four drawn cores with their figures.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The clean-clone CI run of revision af8155d took 37.8 minutes and
-218.8 CPU-minutes (user time of the whole .ci/run) on an 8-core machine that is slower than the one
-that ran a7c1ec2's CI in 18.6 minutes and 114.3 CPU-minutes. That is over the 150 CPU-minute budget on
-this machine. On the same machine the adc bench at tt took 4.8 minutes alone at a7c1ec2 and 5.0 minutes
+Each ngspice run is single-threaded. The clean-clone CI runs of revisions ebb753a and af8155d took
+33.5 and 37.8 minutes, and 185.9 and 218.8 CPU-minutes (user time of the whole .ci/run), on an 8-core
+machine that is slower than the one that ran a7c1ec2's CI in 18.6 minutes and 114.3 CPU-minutes. Both
+are over the 150 CPU-minute budget on this machine. On the same machine the adc bench at tt took 4.8 minutes alone at a7c1ec2 and 5.0 minutes
 at af8155d's circuit, and six offset samples at tt took 37.0 CPU-minutes with the earlier trim
 reference and 37.9 with the present one (the present benches, side by side). In the CI run of af8155d,
 with eight runs side by side, an adc run took 4.8 to 5.1 minutes, an offset sample 3.4 to 6.8, an
